@@ -1,0 +1,38 @@
+# ----------------------------------------------------------------------------
+# Makefile    build, tests and sign-off of the flash TDC
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/tdc.toml
+
+.PHONY: all rtl test pytest encoder-test signoff ramp-tt clean
+
+all: rtl
+
+# encoder, compiled for co-simulation in ngspice
+rtl: build/rtl/tdc_encoder_cosim.vvp
+
+build/rtl/tdc_encoder_cosim.vvp: rtl/tdc_encoder.sv rtl/tdc_encoder_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s tdc_encoder_cosim -o $@ $^
+
+# tests
+test: pytest encoder-test
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+encoder-test:
+	bash tests/encoder/run_encoder_test.sh
+
+# sign-off, every check of every configuration
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+# the whole converter at the typical corner
+ramp-tt: rtl
+	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,113 @@
+* dline: tap delays of the delay line with bias, both ranges and a range step
+* ----------------------------------------------------------------------------
+* dline.sp    tap delays in both ranges, and the range-step settling
+* ----------------------------------------------------------------------------
+* Fine and coarse are two separate transients, each from its own operating
+* point, so a slow bias settle can never leak into the ratio. Two more
+* transients step rng between conversions, once each way, for the settling.
+
+.param iref=20u
+.param rngv=0
+.param rngw=0
+.param tper=4n
+.param tstep={0.5n+3.75*tper}
+
+* supply and reference
+VDD    vsrc   0     {vdd}
+RVDD   vsrc   vdd   0.5
+IREF   vdd    iref  {iref}
+VRNG   rngs   0     pwl(0 {rngv*vdd} {tstep} {rngv*vdd} {tstep+50p} {rngw*vdd})
+RRNG   rngs   rng   200
+
+* START through the input buffer, 200 ohm and 50 ps edges
+VSTP   sps    0     pulse(0 {vdd} 0.5n 50p 50p {tper/2-50p} {tper})
+VSTN   sns    0     pulse({vdd} 0 0.5n 50p 50p {tper/2-50p} {tper})
+RSTP   sps    stp   200
+RSTN   sns    stn   200
+XIN    stp stn dp dn vdd 0 tdc_inbuf
+
+XDUT   dp dn rng iref
++ tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
++ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
++ vdd 0 tdc_delayline
+
+* samplers in precharge, clock held low
+XS0    tp0  tn0  0 q0  qb0  vdd 0 tdc_sampler
+XS1    tp1  tn1  0 q1  qb1  vdd 0 tdc_sampler
+XS2    tp2  tn2  0 q2  qb2  vdd 0 tdc_sampler
+XS3    tp3  tn3  0 q3  qb3  vdd 0 tdc_sampler
+XS4    tp4  tn4  0 q4  qb4  vdd 0 tdc_sampler
+XS5    tp5  tn5  0 q5  qb5  vdd 0 tdc_sampler
+XS6    tp6  tn6  0 q6  qb6  vdd 0 tdc_sampler
+XS7    tp7  tn7  0 q7  qb7  vdd 0 tdc_sampler
+XS8    tp8  tn8  0 q8  qb8  vdd 0 tdc_sampler
+XS9    tp9  tn9  0 q9  qb9  vdd 0 tdc_sampler
+XS10   tp10 tn10 0 q10 qb10 vdd 0 tdc_sampler
+XS11   tp11 tn11 0 q11 qb11 vdd 0 tdc_sampler
+XS12   tp12 tn12 0 q12 qb12 vdd 0 tdc_sampler
+XS13   tp13 tn13 0 q13 qb13 vdd 0 tdc_sampler
+XS14   tp14 tn14 0 q14 qb14 vdd 0 tdc_sampler
+XS15   tp15 tn15 0 q15 qb15 vdd 0 tdc_sampler
+
+.meas tran step_period param='tper'
+.meas tran step_time   param='tstep'
+
+.save v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15)
++ v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15)
+
+.control
+* fine range
+tran 2p 3.2n
+meas tran tf0  when v(tp0)=v(tn0)   cross=1
+meas tran tf1  when v(tp1)=v(tn1)   cross=1
+meas tran tf2  when v(tp2)=v(tn2)   cross=1
+meas tran tf3  when v(tp3)=v(tn3)   cross=1
+meas tran tf4  when v(tp4)=v(tn4)   cross=1
+meas tran tf5  when v(tp5)=v(tn5)   cross=1
+meas tran tf6  when v(tp6)=v(tn6)   cross=1
+meas tran tf7  when v(tp7)=v(tn7)   cross=1
+meas tran tf8  when v(tp8)=v(tn8)   cross=1
+meas tran tf9  when v(tp9)=v(tn9)   cross=1
+meas tran tf10 when v(tp10)=v(tn10) cross=1
+meas tran tf11 when v(tp11)=v(tn11) cross=1
+meas tran tf12 when v(tp12)=v(tn12) cross=1
+meas tran tf13 when v(tp13)=v(tn13) cross=1
+meas tran tf14 when v(tp14)=v(tn14) cross=1
+meas tran tf15 when v(tp15)=v(tn15) cross=1
+
+* coarse range, a new operating point
+alterparam rngv=1
+alterparam rngw=1
+reset
+tran 2p 3.2n
+meas tran tc0  when v(tp0)=v(tn0)   cross=1
+meas tran tc1  when v(tp1)=v(tn1)   cross=1
+meas tran tc2  when v(tp2)=v(tn2)   cross=1
+meas tran tc3  when v(tp3)=v(tn3)   cross=1
+meas tran tc4  when v(tp4)=v(tn4)   cross=1
+meas tran tc5  when v(tp5)=v(tn5)   cross=1
+meas tran tc6  when v(tp6)=v(tn6)   cross=1
+meas tran tc7  when v(tp7)=v(tn7)   cross=1
+meas tran tc8  when v(tp8)=v(tn8)   cross=1
+meas tran tc9  when v(tp9)=v(tn9)   cross=1
+meas tran tc10 when v(tp10)=v(tn10) cross=1
+meas tran tc11 when v(tp11)=v(tn11) cross=1
+meas tran tc12 when v(tp12)=v(tn12) cross=1
+meas tran tc13 when v(tp13)=v(tn13) cross=1
+meas tran tc14 when v(tp14)=v(tn14) cross=1
+meas tran tc15 when v(tp15)=v(tn15) cross=1
+
+* range steps between conversions, fine to coarse, then coarse to fine
+set filetype=binary
+alterparam rngv=0
+alterparam rngw=1
+reset
+tran 5p 64n 0 20p
+write rngup.raw v(tp0) v(tn0) v(tp15) v(tn15)
+alterparam rngv=1
+alterparam rngw=0
+reset
+tran 5p 64n 0 20p
+write rngdown.raw v(tp0) v(tn0) v(tp15) v(tn15)
+quit
+.endc

@@ -1,0 +1,97 @@
+* ramp: whole converter and encoder, STOP ramp in 2 ps steps, then code jumps
+* ----------------------------------------------------------------------------
+* ramp.sp    whole converter, STOP ramp then large code jumps
+* ----------------------------------------------------------------------------
+* STOP runs at one period plus the step, so conversion n sees dt = dtlo + n*step.
+* After the ramp, STOP is taken from five fixed-dt trains in turn, so the codes
+* jump both ways by up to full scale. The bench command runs this deck in
+* segments, measures dt of every conversion from the source waveforms and reads
+* the code at the encoder's fixed latency.
+
+.param fs_mhz=250
+.param rngv=0
+.param iref=20u
+.param tper={1e-6/fs_mhz}
+.param step=2p
+.param dtlo=-400p
+.param dthi=440p
+.param nramp={floor((dthi-dtlo)/step+0.5)+1}
+.param njump=20
+.param tfirst={2*tper}
+.param tswitch={tfirst+(nramp-0.2)*tper}
+.param tstop={tfirst+(nramp+njump+3)*tper}
+.csparam tstop={tstop}
+
+* supply and reference
+VDD    vsrc   0     {vdd}
+RVDD   vsrc   vdd   0.5
+IREF   vdd    iref  {iref}
+VRNG   rngs   0     {rngv*vdd}
+RRNG   rngs   rng   200
+
+* START, a 50 % clock in phase with CLK
+VSTA   sas    0     pulse(0 {vdd} {tfirst} 50p 50p {tper/2-50p} {tper})
+BSTAN  sans   0     v = {vdd} - v(sas)
+RSTAP  sas    sap   200
+RSTAN  sans   san   200
+
+* STOP trains: the ramp, and five fixed offsets across full scale
+VSRMP  srmp   0     pulse(0 {vdd} {tfirst+dtlo} 50p 50p {tper/2-50p} {tper+step})
+VSJA   sja    0     pulse(0 {vdd} {tfirst+dtlo+0.04*(dthi-dtlo)} 50p 50p {tper/2-50p} {tper})
+VSJB   sjb    0     pulse(0 {vdd} {tfirst+dtlo+0.96*(dthi-dtlo)} 50p 50p {tper/2-50p} {tper})
+VSJC   sjc    0     pulse(0 {vdd} {tfirst+dtlo+0.33*(dthi-dtlo)} 50p 50p {tper/2-50p} {tper})
+VSJD   sjd    0     pulse(0 {vdd} {tfirst+dtlo+0.71*(dthi-dtlo)} 50p 50p {tper/2-50p} {tper})
+VSJE   sje    0     pulse(0 {vdd} {tfirst+dtlo+0.52*(dthi-dtlo)} 50p 50p {tper/2-50p} {tper})
+
+* jump order a b c d a e b c e d, switched where every train is low
+BSTOP  sos    0     v = time < tswitch ? v(srmp) :
++ (floor((time-tswitch)/tper) - 10*floor((time-tswitch)/(10*tper))) == 0 ? v(sja) :
++ (floor((time-tswitch)/tper) - 10*floor((time-tswitch)/(10*tper))) == 1 ? v(sjb) :
++ (floor((time-tswitch)/tper) - 10*floor((time-tswitch)/(10*tper))) == 2 ? v(sjc) :
++ (floor((time-tswitch)/tper) - 10*floor((time-tswitch)/(10*tper))) == 3 ? v(sjd) :
++ (floor((time-tswitch)/tper) - 10*floor((time-tswitch)/(10*tper))) == 4 ? v(sja) :
++ (floor((time-tswitch)/tper) - 10*floor((time-tswitch)/(10*tper))) == 5 ? v(sje) :
++ (floor((time-tswitch)/tper) - 10*floor((time-tswitch)/(10*tper))) == 6 ? v(sjb) :
++ (floor((time-tswitch)/tper) - 10*floor((time-tswitch)/(10*tper))) == 7 ? v(sjc) :
++ (floor((time-tswitch)/tper) - 10*floor((time-tswitch)/(10*tper))) == 8 ? v(sje) : v(sjd)
+BSTON  sons   0     v = {vdd} - v(sos)
+RSTOP  sos    sop   200
+RSTON  sons   son   200
+
+* converter
+XDUT   sap san sop son iref rng
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ vdd 0 tdc_analog
+
+* encoder clock and reset
+VCLK   clks   0     pulse(0 {vdd} {tfirst} 50p 50p {tper/2-50p} {tper})
+RCLK   clks   clk   200
+VRST   rsts   0     pwl(0 0 {tfirst-tper/2} 0 {tfirst-tper/2+50p} {vdd})
+RRST   rsts   rstn  200
+
+* encoder, co-simulated in Icarus
+.model encoder_adc   adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model encoder_dac   dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
+.model encoder_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tdc_encoder_cosim.vvp"] delay=10p
+AENCI  [rstn clk t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0]
++ [rstn_d clk_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] encoder_adc
+AENC   [rstn_d clk_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
++ [code3_d code2_d code1_d code0_d] encoder_cosim
+AENCO  [code3_d code2_d code1_d code0_d] [code3 code2 code1 code0] encoder_dac
+
+* ramp parameters for the post, and supply power over the ramp
+.meas tran ramp_period      param='tper'
+.meas tran ramp_first       param='tfirst'
+.meas tran ramp_conversions param='nramp'
+.meas tran ramp_jumps       param='njump'
+.meas tran ramp_vdd         param='vdd'
+.meas tran ivdd avg i(VDD) from={tfirst} to={tfirst+nramp*tper}
+.meas tran power_mw param='-ivdd*vdd*1e3'
+
+.control
+set filetype=binary
+save v(sas) v(sos) v(code0) v(code1) v(code2) v(code3) i(vdd)
+tran 20p $&tstop
+write ramp.raw v(sas) v(sos) v(code0) v(code1) v(code2) v(code3)
+quit
+.endc

@@ -1,0 +1,50 @@
+* ----------------------------------------------------------------------------
+* tdc_sampler.spice    StrongARM sense amplifier with NAND set-reset latch
+* ----------------------------------------------------------------------------
+
+.subckt tdc_sampler inp inn clk q qb vdd vss
+
+* ---- StrongARM --------------------------------------------------------------
+
+* tail and input pair
+XMT    tail     clk      vss      vss  sg13_lv_nmos w=1.5u l=0.13u   $ holds tail near vss, clk pin within 6 fF
+XMIP   drain_p  inp      tail     vss  sg13_lv_nmos w=0.8u l=0.25u   $ input capacitance below 3 fF
+XMIN   drain_n  inn      tail     vss  sg13_lv_nmos w=0.8u l=0.25u   $ matches XMIP
+
+* The pair runs near threshold at the tap crossing (vdd/2). At l=0.25u it
+* carries about four times the current of a 0.13u device at ss, -20 C,
+* because the short device has the higher threshold, and its offset is lower.
+
+* regeneration
+XMRP   set_n    reset_n  drain_p  vss  sg13_lv_nmos w=0.5u l=0.13u   $ regeneration gain
+XMRN   reset_n  set_n    drain_n  vss  sg13_lv_nmos w=0.5u l=0.13u   $ matches XMRP
+XMUP   set_n    reset_n  vdd      vdd  sg13_lv_pmos w=0.3u l=0.13u   $ small, output node capacitance
+XMUN   reset_n  set_n    vdd      vdd  sg13_lv_pmos w=0.3u l=0.13u   $ matches XMUP
+
+* precharge
+XMPP   set_n    clk      vdd      vdd  sg13_lv_pmos w=0.2u l=0.13u   $ precharge within 0.35 ns at ss
+XMPN   reset_n  clk      vdd      vdd  sg13_lv_pmos w=0.2u l=0.13u   $ matches XMPP
+
+* The pair drains are equalized rather than pulled to vdd. They settle
+* together near vdd - vth through XMRP and XMRN, which skips the first
+* discharge phase and leaves no memory of the previous decision.
+XMEQ   drain_p  clk      drain_n  vdd  sg13_lv_pmos w=0.2u l=0.13u   $ equal start on both drains
+
+* ---- NAND set-reset latch ----------------------------------------------------
+
+* Each feedback input drives the NMOS next to the output because it is the
+* last input to arrive.
+
+* q = nand(set_n, qb)
+XMQP1  q        set_n    vdd      vdd  sg13_lv_pmos w=0.4u l=0.13u   $ drives 3 fF encoder input
+XMQP2  q        qb       vdd      vdd  sg13_lv_pmos w=0.4u l=0.13u   $ holds q high
+XMQN1  q        qb       stack_q  vss  sg13_lv_nmos w=0.4u l=0.13u   $ two-high stack
+XMQN2  stack_q  set_n    vss      vss  sg13_lv_nmos w=0.4u l=0.13u   $ two-high stack
+
+* qb = nand(reset_n, q)
+XMBP1  qb       reset_n  vdd      vdd  sg13_lv_pmos w=0.4u l=0.13u   $ matches XMQP1
+XMBP2  qb       q        vdd      vdd  sg13_lv_pmos w=0.4u l=0.13u   $ matches XMQP2
+XMBN1  qb       q        stack_qb vss  sg13_lv_nmos w=0.4u l=0.13u   $ matches XMQN1
+XMBN2  stack_qb reset_n  vss      vss  sg13_lv_nmos w=0.4u l=0.13u   $ matches XMQN2
+
+.ends tdc_sampler

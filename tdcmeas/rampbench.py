@@ -1,0 +1,141 @@
+# ----------------------------------------------------------------------------
+# rampbench.py    ramp deck run in segments side by side
+# ----------------------------------------------------------------------------
+"""Sign-off command bench of the whole-converter ramp. It splits the ramp of
+benches/ramp.sp into segments, runs each as its own ngspice process on one
+thread, joins their conversions in order and prints the ramp figures.
+
+Usage, from the project root with the sign-off variables set:
+    python3 -m tdcmeas.rampbench benches/ramp.sp
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import ramp
+
+SEGMENTS = 4
+# conversions run ahead of each segment and dropped, so that no segment's
+# first conversion starts from the operating point
+WARM = 2
+ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*mismatched xspice.*|.*unable to open.*|.*simulation\(s\) aborted.*)$")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(word):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.strip().lower())
+    if not match:
+        raise ValueError(f"'{word}' is not a plain number")
+    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+
+
+def defaults(text):
+    """The deck's plain .param defaults, by lower-case name."""
+    found = {}
+    for name, value in re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*(\S+)\s*$", text):
+        found[name.lower()] = value
+    return found
+
+
+def settings(text):
+    """Deck defaults with the sign-off tool's conditions laid over them."""
+    values = defaults(text)
+    given = {}
+    for key, value in os.environ.items():
+        name = key.removeprefix("SIGNOFF_").lower()
+        if key.startswith("SIGNOFF_") and name in values and name != "vdd":
+            given[name] = value
+    return values | given, given
+
+
+def plan(dtlo, step, count, jumps):
+    """(first ramp conversion, ramp conversions, jumps) of each segment."""
+    total = count + jumps
+    share = math.ceil(total / SEGMENTS)
+    parts, first = [], 0
+    for index in range(SEGMENTS):
+        last = index == SEGMENTS - 1
+        size = count - first if last else min(share, count - first)
+        if size <= 0 and not last:
+            continue
+        parts.append((first, size, jumps if last else 0))
+        first += size
+    return parts
+
+
+def deck(root, body, header, netlist, overrides, vvp):
+    lines = [f"* ramp segment", f".include {header}", f".include {netlist}", f".include {root}/cells/tdc_analog.spice"]
+    body = body.replace("$ROOT/build/rtl/tdc_encoder_cosim.vvp", vvp)
+    lines += body.split("\n")[1:]
+    lines += [f".param {name}={value}" for name, value in overrides.items()]
+    return "\n".join(lines) + "\n.end\n"
+
+
+def main(path):
+    root = Path.cwd()
+    text = Path(path).read_text()
+    values, given = settings(text)
+    dtlo, dthi, step = (number(values[name]) for name in ("dtlo", "dthi", "step"))
+    jumps = int(number(values["njump"]))
+    count = int(round((dthi - dtlo) / step)) + 1
+    work = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    # one deck a segment
+    processes = []
+    for index, (first, size, jump) in enumerate(plan(dtlo, step, count, jumps)):
+        folder = work / f"segment{index}"
+        folder.mkdir(parents=True, exist_ok=True)
+        link = folder / "encoder.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(root / "build/rtl/tdc_encoder_cosim.vvp")
+        overrides = dict(given)
+        overrides |= {"dtlo": f"{dtlo + (first - WARM) * step:.6e}", "dthi": f"{dtlo + (first + size - 1) * step:.6e}",
+                      "nramp": str(size + WARM), "njump": str(jump)}
+        (folder / "run.sp").write_text(deck(root, text, header, netlist, overrides, "encoder.vvp"))
+        log = open(folder / "run.log", "w")
+        processes.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+
+    # wait for all, then judge each log
+    failed = []
+    for folder, log, process in processes:
+        process.wait()
+        log.close()
+        problems = ERRORS.findall((folder / "run.log").read_text(errors="replace"))
+        if process.returncode or problems:
+            failed.append(f"{folder.name}: exit {process.returncode}, {problems[:2]}")
+    if failed:
+        print("ramp segments failed: " + "; ".join(failed), file=sys.stderr)
+        return 1
+
+    # join in order
+    dt, codes, powers, weights = [], [], [], []
+    jump_dt, jump_codes, period = np.array([]), np.array([], dtype=int), None
+    for folder, _, _ in processes:
+        part_dt, part_codes, size, jump, period, power = ramp.segment(folder, WARM)
+        dt.append(part_dt[:size])
+        codes.append(part_codes[:size])
+        if jump:
+            jump_dt, jump_codes = part_dt[size:], part_codes[size:]
+        powers.append(power)
+        weights.append(size)
+    dt, codes = np.concatenate(dt + [jump_dt]), np.concatenate(codes + [jump_codes])
+    steps = np.diff(dt[:count])
+    if dt.size != count + jumps or np.any(np.abs(steps - step) > 0.05 * step):
+        print(f"ramp segments do not join: {dt.size} conversions, steps {steps.min():.3e} to {steps.max():.3e} s", file=sys.stderr)
+        return 1
+
+    ramp.report(dt, codes, count, jumps, period)
+    print(f"power_mw = {np.average(powers, weights=weights) * 1e3:.4f}")
+    print(f"ramp_conversions = {count}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1]))
