@@ -12,6 +12,7 @@ Usage, from the project root with the sign-off variables set:
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -134,6 +135,9 @@ def main(path):
     ramp.report(dt, codes, count, jumps, period)
     print(f"power_mw = {np.average(powers, weights=weights) * 1e3:.4f}")
     print(f"ramp_conversions = {count}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    simulated = count + jumps + WARM * len(processes)
+    print(f"cpu_s_per_conversion = {(used.ru_utime + used.ru_stime) / simulated:.3f}")
     return 0
 
 

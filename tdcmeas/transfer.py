@@ -63,7 +63,7 @@ def analyse(dt, codes, spare_lsb=2.0):
         if above.size and above[0] > 0:
             edges[k - 1] = 0.5 * (dt[above[0] - 1] + dt[above[0]])
     if np.any(np.isnan(edges)):
-        raise TransferError(f"the ramp shows no edge for codes {[k + 1 for k in np.nonzero(np.isnan(edges))[0]]}")
+        raise TransferError(f"the ramp shows no edge for codes {[int(k) + 1 for k in np.nonzero(np.isnan(edges))[0]]}")
     if np.any(np.diff(edges) < 0):
         raise TransferError("the code edges are reversed")
 

@@ -1,0 +1,95 @@
+# kemlin-tdc
+
+kemlin-tdc is a 4-bit flash time-to-digital converter, hard IP on IHP SG13G2
+(sg13_lv devices, one 1.2 V supply). It is the phase detector of a digital PLL
+at 250 MS/s. A fine range of about 35 ps per LSB serves locked tracking and a
+coarse range of about 70 ps per LSB serves acquisition. Every circuit is a
+hand-written SPICE subcircuit; the encoder is synthesisable SystemVerilog that
+runs inside the transistor simulations through ngspice's co-simulation with
+Icarus.
+
+## 1. Design
+
+A START edge runs down a differential line of current-steering delay cells.
+A STOP edge fans out through a balanced inverter tree and clocks one
+StrongARM sense amplifier on each tap. Each sampler compares the two sides of
+its tap, so it resolves the crossing of two full-swing edges, and a NAND
+set-reset latch holds the decision. The encoder captures the 16 latched bits,
+removes single bubbles and registers the 4-bit code on the bench clock CLK.
+
+```
+ start_p/n -> [tdc_inbuf] -> D0 -> D1 -> ... -> D15 -> D16     tdc_delayline
+                        (DL)  |     |            |              (DL, D16 dummies)
+                              tp/tn taps 0..15 --+
+ stop_p/n  -> [tdc_inbuf] -> [tdc_stoptree 1-2-4-16] -> clk of S0..S15
+                              S0    S1   ...   S15                tdc_sampler x16
+ iref, rng -> [tdc_bias] -> vbp, vbn   t0 ... t15
+                              t0..t15 -> tdc_encoder (SystemVerilog) -> code[3:0] @ CLK
+```
+
+Each delay cell steers a tail current between two PMOS current-source loads,
+so every edge slews at the bias current over the tap capacitance. The range
+pin switches whole units of the PMOS bias diode (three for fine, eight for
+coarse), so the coarse-to-fine current ratio is a ratio of device counts.
+
+The blocks and their ports are listed in the following table.
+
+| Block | File | Ports |
+|---|---|---|
+| Delay cell | cells/tdc_dcell.spice | inp inn outp outn vbp vbn vdd vss |
+| Bias | cells/tdc_bias.spice | iref rng vbn vbp vdd vss |
+| Delay line | cells/tdc_delayline.spice | inp inn rng iref tp0..tp15 tn0..tn15 vdd vss |
+| Input buffer | cells/tdc_inbuf.spice | inp inn outp outn vdd vss |
+| STOP tree | cells/tdc_stoptree.spice | inp inn ck0..ck15 vdd vss |
+| Sampler | cells/tdc_sampler.spice | inp inn clk q qb vdd vss |
+| Analog top | cells/tdc_analog.spice | start_p start_n stop_p stop_n iref rng t0..t15 vdd vss |
+| Encoder | rtl/tdc_encoder.sv | clk rst_n therm[15:0] code[3:0] |
+
+The top-level pins are described below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| start_p, start_n | in | START, reference clock, differential, 50 % duty |
+| stop_p, stop_n | in | STOP, divided clock, differential |
+| iref | in | reference current, 20 uA into the pin |
+| rng | in | range, 0 fine, 1 coarse, static during a conversion |
+| clk | in | encoder clock at the conversion rate, in phase with START |
+| rst_n | in | asynchronous reset of the encoder, active low |
+| code[3:0] | out | conversion result, valid after the second rising clk edge that follows the conversion's own |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+Let dt be the STOP edge time minus the START edge time at the pins. Code k
+(k = 1 to 15) begins at dt = t0 + k LSB, where the offset t0 is a constant of
+the design that the PLL loop removes. Below the first edge the code is 0,
+above the last it is 15, and any pattern with tap 0 unset reads 0.
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Use
+
+The project needs the sign-off command `signoff`, installed on the design
+machines, with ngspice, Icarus Verilog and the IHP SG13G2 kit under
+`$PDK_ROOT`. Python 3 needs numpy, scipy, pytest and matplotlib.
+
+Set up and run the whole converter at the typical corner:
+
+    make rtl && signoff sim signoff/tdc.toml ramp --corner tt
+
+Run the tests (the measurement package's pytest cases and the encoder's
+Icarus test):
+
+    make test
+
+`make signoff` runs `signoff run signoff/tdc.toml`, every check at every
+corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`signoff/pending` lists every row not yet met and every bench, cell and
+fault not yet built; CI prints it after the verdict.
+
+## 4. Documents
+
+The design notes (doc/design_notes.rst) keep every design failure met on the
+way, with its cause and fix, and the runs that set the main choices. The
+design review (doc/design_review.rst) keeps the faults found in the plan and
+the test or run that covers each.
