@@ -13,7 +13,7 @@
 .param iref=20u
 .param tper={1e-6/fs_mhz}
 .param step=2p
-.param dtlo=-400p
+.param dtlo=-350p
 .param dthi=440p
 .param nramp={floor((dthi-dtlo)/step+0.5)+1}
 .param njump=20
