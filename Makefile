@@ -26,9 +26,13 @@ pytest:
 encoder-test:
 	bash tests/encoder/run_encoder_test.sh
 
-# sign-off, every check of every configuration
+# Sign-off, every check of every configuration. Each ramp run starts four
+# ngspice processes, so two benches at a time fill eight cores; more only
+# share the cores and cost CPU time.
+JOBS ?= 2
+
 signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
 # the whole converter at the typical corner
 ramp-tt: rtl

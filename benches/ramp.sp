@@ -17,6 +17,8 @@
 .param dthi=440p
 .param nramp={floor((dthi-dtlo)/step+0.5)+1}
 .param njump=20
+.param jlo=-350p
+.param jhi=440p
 .param tfirst={2*tper}
 .param tswitch={tfirst+(nramp-0.2)*tper}
 .param tstop={tfirst+(nramp+njump+3)*tper}
@@ -35,13 +37,14 @@ BSTAN  sans   0     v = {vdd} - v(sas)
 RSTAP  sas    sap   200
 RSTAN  sans   san   200
 
-* STOP trains: the ramp, and five fixed offsets across full scale
+* STOP trains: the ramp, and five fixed offsets across the whole ramp span
+* (jlo to jhi), which stay put when the ramp is run in segments
 VSRMP  srmp   0     pulse(0 {vdd} {tfirst+dtlo} 50p 50p {tper/2-50p} {tper+step})
-VSJA   sja    0     pulse(0 {vdd} {tfirst+dtlo+0.04*(dthi-dtlo)} 50p 50p {tper/2-50p} {tper})
-VSJB   sjb    0     pulse(0 {vdd} {tfirst+dtlo+0.96*(dthi-dtlo)} 50p 50p {tper/2-50p} {tper})
-VSJC   sjc    0     pulse(0 {vdd} {tfirst+dtlo+0.33*(dthi-dtlo)} 50p 50p {tper/2-50p} {tper})
-VSJD   sjd    0     pulse(0 {vdd} {tfirst+dtlo+0.71*(dthi-dtlo)} 50p 50p {tper/2-50p} {tper})
-VSJE   sje    0     pulse(0 {vdd} {tfirst+dtlo+0.52*(dthi-dtlo)} 50p 50p {tper/2-50p} {tper})
+VSJA   sja    0     pulse(0 {vdd} {tfirst+jlo+0.04*(jhi-jlo)} 50p 50p {tper/2-50p} {tper})
+VSJB   sjb    0     pulse(0 {vdd} {tfirst+jlo+0.96*(jhi-jlo)} 50p 50p {tper/2-50p} {tper})
+VSJC   sjc    0     pulse(0 {vdd} {tfirst+jlo+0.33*(jhi-jlo)} 50p 50p {tper/2-50p} {tper})
+VSJD   sjd    0     pulse(0 {vdd} {tfirst+jlo+0.71*(jhi-jlo)} 50p 50p {tper/2-50p} {tper})
+VSJE   sje    0     pulse(0 {vdd} {tfirst+jlo+0.52*(jhi-jlo)} 50p 50p {tper/2-50p} {tper})
 
 * jump order a b c d a e b c e d, switched where every train is low
 BSTOP  sos    0     v = time < tswitch ? v(srmp) :

@@ -128,6 +128,27 @@ each with two warm-up conversions that are dropped, and joins them before any
 figure is taken. The CPU time at ss_cold and the wall times of the whole
 sign-off run are in section 4.
 
+2.3 Device count of the STOP tree
+---------------------------------
+
+The first tree wrote every finger of its wide drivers as its own instance
+(160 MOSFETs), so that each finger drew its own mismatch. That made the tree
+a quarter of the converter's devices, and of its simulation time. The
+drivers are now multi-finger devices (52 MOSFETs in the tree, 492 in the
+converter). The kit then draws one mismatch for all fingers of a device,
+which a scratch 20-seed run at tt showed as pessimistic: the skew sigma across
+the two halves of the tree (code 7) was 1.0 ps with multi-finger devices
+against 0.65 ps with single fingers. The mismatch benches will judge it.
+
+2.4 Ramp span
+-------------
+
+The ramp must show code 0 and code 15 with 2 LSB to spare at every corner,
+from one fixed span. Scratch ramps in 25 ps steps placed the outer edges at
+-162 and 338 ps (tt), -238 and 288 ps (ss_cold) and -112 and 338 ps
+(ff_hot), because the STOP tree's insertion delay moves t0 with the corner.
+The span is -350 to 440 ps, 396 conversions.
+
 3. Blocks
 =========
 

@@ -97,7 +97,8 @@ def main(path):
         link.unlink(missing_ok=True)
         link.symlink_to(root / "build/rtl/tdc_encoder_cosim.vvp")
         overrides = dict(given)
-        overrides |= {"dtlo": f"{dtlo + (first - WARM) * step:.6e}", "dthi": f"{dtlo + (first + size - 1) * step:.6e}",
+        overrides |= {"jlo": f"{dtlo:.6e}", "jhi": f"{dthi:.6e}",
+                      "dtlo": f"{dtlo + (first - WARM) * step:.6e}", "dthi": f"{dtlo + (first + size - 1) * step:.6e}",
                       "nramp": str(size + WARM), "njump": str(jump)}
         (folder / "run.sp").write_text(deck(root, text, header, netlist, overrides, "encoder.vvp"))
         log = open(folder / "run.log", "w")
