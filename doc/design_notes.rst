@@ -163,3 +163,75 @@ the decision is set within the aperture and resolves from a large input.
 The whole-converter ramp and jump runs at ss_cold are the check of this. The
 static figure is kept here because a slower sampler would eat into the
 capture window at 500 MS/s.
+
+3.2 Capture at 500 MS/s, slow corner
+------------------------------------
+
+At ss_cold and 500 MS/s, 8 of the 20 jump conversions of the first sign-off
+run read the code of the conversion before them, all with dt between 277 and
+433 ps, while the ramp part of the same run was monotonic, as the
+stale-capture case predicts. In the second run, with the jumps spread over
+the whole span (section 3.3), the 4 jumps to dt = 408 ps read 0 or 8, the
+codes of the conversions before them. Cause: the STOP path is about 0.5 ns at ss_cold (input buffer
+212 ps, tree 300 ps), and the sampler then needs up to a few hundred ps to
+set its latch, so for dt above about 280 ps the latch changes after the
+encoder's capture edge at T/2 = 1 ns. The plan's capture window assumed the
+STOP path and the decision to fit in 0.5 ns. The row is a stretch row and
+stays unmet. The fixes in reach are a shorter STOP path (two inverters fewer
+between the STOP pin and the samplers) or a matching delay in the START path,
+which moves t0 and the whole code range earlier in the window.
+
+3.3 Jump trains moved with the segments
+---------------------------------------
+
+The first segmented ramp placed the five jump trains as fractions of the
+segment's own dt span, so in the last segment they all fell between 277 and
+433 ps and the jumps covered only codes 14 and 15. Fix: the jump trains take
+their own span (jlo, jhi), which the bench command sets to the whole ramp's
+span in every segment.
+
+4. Run time (R2)
+================
+
+The figures below are from the second whole sign-off run, ``.ci/run`` on a
+clean clone of the project with an empty HOME (``make signoff``, that is
+``signoff run -j 2 signoff/tdc.toml``). Each ramp run starts four ngspice
+processes, so eight simulations shared the eight cores for most of the run.
+
+The ramp bench prints the CPU time of its simulations per simulated
+conversion (``ramp.cpu_s_per_conversion``), in the following table.
+
+=========  ===========  ===========
+Corner     250 MS/s     500 MS/s
+=========  ===========  ===========
+tt         9.0 s        7.4 s
+ss_cold    7.9 s        6.8 s
+ff_hot     8.5 s        8.4 s
+=========  ===========  ===========
+
+The same conversion took 5.7 s at tt with the 600-device converter when the
+machine was less loaded (scratch run, section 2.2), so about a third of these
+figures is the cost of a fully loaded machine. One conversion at ss_cold is
+7.9 s of CPU, and one 250 MS/s ramp run (396 ramp conversions, 20 jumps,
+8 warm-up) is 14 to 17 minutes of wall time in four segments.
+
+The sign-off run's checks took the times in the following table.
+
+===========================================  =========
+Check or run                                 Time
+===========================================  =========
+lock                                         0 s
+spec, all benches at two at a time           2962 s
+ ramp tt, 250 / 500 MS/s                     1028 / 799 s
+ ramp ss_cold, 250 / 500 MS/s                867 / 786 s
+ ramp ff_hot, 250 / 500 MS/s                 958 / 940 s
+ ramp early STOP, tt / ss_cold               106 / 89 s
+ dline tt / ss_cold / ff_hot                 92 / 104 / 104 s
+logic, liberty, arcs, reference, rebuilt     not applicable
+goals, faults                                not applicable
+whole ``.ci/run``                            49.4 min
+===========================================  =========
+
+The first whole run started every bench at once (``-j 8``), 32 ngspice
+processes on eight cores, and its spec check took 3561 s. Two benches at a
+time is the default of ``make signoff`` since.

@@ -65,7 +65,38 @@ above the last it is 15, and any pattern with tap 0 unset reads 0.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: the transistor netlists of all
+blocks with estimated wire loads, simulated in ngspice with the encoder
+co-simulated in Icarus. Each was taken by the sign-off run
+(`signoff run signoff/tdc.toml`, run by `.ci/run` on a clean clone), in the
+bench named in the second column. The ramp is fine range at 250 MS/s unless
+the row says otherwise.
+
+| Figure | Bench | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Missing codes and reversals | ramp | 0 | 0 | 0 | 0 |
+| Worst \|DNL\| | ramp | 0.5 LSB | 0.036 | 0.035 | 0.063 |
+| Worst \|INL\| of the code edges | ramp | | 0.061 | 0.038 | 0.063 |
+| LSB from the code edges | ramp | | 35.3 ps | 37.3 ps | 32.0 ps |
+| Offset t0 | ramp | | -188 ps | -270 ps | -149 ps |
+| Supply power | ramp | 8 mW at tt | 4.39 mW | 3.21 mW | 5.53 mW |
+| Jump codes that differ from the ramp | ramp | 0 | 0 | 0 | 0 |
+| Missing codes and reversals, 500 MS/s (stretch) | ramp | 0 | 0 | no figure | 0 |
+| Jump codes that differ, 500 MS/s (stretch) | ramp | 0 | 0 | 4 | 0 |
+| Nonzero codes, STOP 1.7 to 0.9 ns early, coarse | ramp | 0 | 0 | 0 | not run |
+| Fine LSB, tap-to-tap | dline | 20 to 45 ps | 35.1 ps | 37.1 ps | 31.9 ps |
+| Coarse LSB, tap-to-tap | dline | | 68.7 ps | 76.3 ps | 61.5 ps |
+| Coarse-to-fine ratio | dline | 1.8 to 2.2 | 1.96 | 2.06 | 1.93 |
+| Worst \|INL\| of the tap delays (stretch) | dline | 0.3 LSB | 0.015 | 0.035 | 0.009 |
+| Conversions to settle after a range step | dline | 10 | 2 | 2 | 2 |
+
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot
+(1.32 V, 105 C). At ss_cold and 500 MS/s a code near the top of the capture
+window (dt = 408 ps) is captured before the sampler has decided, so those two
+stretch rows are unmet (design notes, section 3.2). The whole sign-off run
+takes about 50 minutes on eight cores. The real-number model, the encoder's own bench
+and flow, the drawn core and the planted faults are not built yet; they stand
+in `signoff/pending`.
 
 ## 3. Use
 
