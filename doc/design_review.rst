@@ -37,8 +37,9 @@ the part is not built yet, the row says so and the item stands in
      - high
      - Ramp span cut to 840 ps (421 conversions), the ramp run as four
        segments side by side and joined, reltol kept at 1e-4.
-     - CPU time per conversion at ss_cold and the wall time of the whole
-       sign-off run, with per-check times (design notes, section 4).
+     - CPU time per conversion at ss_cold (7.9 s) and the wall time of the
+       whole sign-off run (49 minutes), with per-check times (design notes,
+       section 4).
    * - R3
      - A count of ones between a falling-edge capture and a rising-edge
        output misses setup at the slow corner.
@@ -57,7 +58,8 @@ the part is not built yet, the row says so and the item stands in
        bubble correction.
      - Icarus patterns with t0 = 0 and ones above (``make encoder-test``);
        own row early_stop: the whole converter in the coarse range with dt
-       from -1.7 to -0.9 ns in 50 ps steps reads code 0, at tt and ss_cold.
+       from -1.7 to -0.9 ns in 50 ps steps reads code 0 in all 17
+       conversions, at tt and ss_cold.
    * - R5
      - The reference diode at 20 uA with several pF settles in tens of ns,
        so 13 to 110 conversions after a range change are wrong.
@@ -86,13 +88,14 @@ the part is not built yet, the row says so and the item stands in
        tap changes once and successive codes differ by one.
      - high
      - After the ramp, every ramp run converts 20 large jumps both ways
-       (codes near 0, 15, 5, 11, 8 in a fixed order). Each jump is checked
+       (codes 0, 15, 2, 11 and 7 at tt, in a fixed order). Each jump is checked
        against the code that the same run's ramp edges give for its own dt,
        at the fixed latency, and the ramp figures are withheld if one
        differs.
-     - Own rows jumps (every corner, 250 MS/s) and jumps_500 (stretch),
-       figure ``ramp.jump_errors``; ``tests/test_waveform.py`` plants a
-       stale sequence.
+     - Own rows jumps (every corner, 250 MS/s: no error) and jumps_500
+       (stretch: 4 errors at ss_cold, design notes section 3.2), figure
+       ``ramp.jump_errors``; ``tests/test_waveform.py`` plants a stale
+       sequence.
    * - S2
      - The model's 3 sigma DNL can leave out systematic DNL: block benches
        with one mismatch sample give sigmas around a zero mean, so a
