@@ -20,7 +20,8 @@
 .param jlo=-350p
 .param jhi=440p
 .param tfirst={2*tper}
-.param tswitch={tfirst+(nramp-0.2)*tper}
+.param tswitch={tfirst+(nramp-1)*tper+dthi+tper/2+20p}
+.param tjump={tfirst+(nramp+0.75)*tper}
 .param tstop={tfirst+(nramp+njump+3)*tper}
 .csparam tstop={tstop}
 
@@ -37,8 +38,9 @@ BSTAN  sans   0     v = {vdd} - v(sas)
 RSTAP  sas    sap   200
 RSTAN  sans   san   200
 
-* STOP trains: the ramp, and five fixed offsets across the whole ramp span
-* (jlo to jhi), which stay put when the ramp is run in segments
+* STOP trains: the ramp, and five fixed offsets across the nominal ramp span
+* (jlo to jhi), which stay put when the ramp is run in segments or moved. The
+* jumps then also show that a run confined to one code is converting at all.
 VSRMP  srmp   0     pulse(0 {vdd} {tfirst+dtlo} 50p 50p {tper/2-50p} {tper+step})
 VSJA   sja    0     pulse(0 {vdd} {tfirst+jlo+0.04*(jhi-jlo)} 50p 50p {tper/2-50p} {tper})
 VSJB   sjb    0     pulse(0 {vdd} {tfirst+jlo+0.96*(jhi-jlo)} 50p 50p {tper/2-50p} {tper})
@@ -46,17 +48,19 @@ VSJC   sjc    0     pulse(0 {vdd} {tfirst+jlo+0.33*(jhi-jlo)} 50p 50p {tper/2-50
 VSJD   sjd    0     pulse(0 {vdd} {tfirst+jlo+0.71*(jhi-jlo)} 50p 50p {tper/2-50p} {tper})
 VSJE   sje    0     pulse(0 {vdd} {tfirst+jlo+0.52*(jhi-jlo)} 50p 50p {tper/2-50p} {tper})
 
-* jump order a b c d a e b c e d, switched where every train is low
-BSTOP  sos    0     v = time < tswitch ? v(srmp) :
-+ (floor((time-tswitch)/tper) - 10*floor((time-tswitch)/(10*tper))) == 0 ? v(sja) :
-+ (floor((time-tswitch)/tper) - 10*floor((time-tswitch)/(10*tper))) == 1 ? v(sjb) :
-+ (floor((time-tswitch)/tper) - 10*floor((time-tswitch)/(10*tper))) == 2 ? v(sjc) :
-+ (floor((time-tswitch)/tper) - 10*floor((time-tswitch)/(10*tper))) == 3 ? v(sjd) :
-+ (floor((time-tswitch)/tper) - 10*floor((time-tswitch)/(10*tper))) == 4 ? v(sja) :
-+ (floor((time-tswitch)/tper) - 10*floor((time-tswitch)/(10*tper))) == 5 ? v(sje) :
-+ (floor((time-tswitch)/tper) - 10*floor((time-tswitch)/(10*tper))) == 6 ? v(sjb) :
-+ (floor((time-tswitch)/tper) - 10*floor((time-tswitch)/(10*tper))) == 7 ? v(sjc) :
-+ (floor((time-tswitch)/tper) - 10*floor((time-tswitch)/(10*tper))) == 8 ? v(sje) : v(sjd)
+* STOP is held low from the fall of the last ramp pulse until three quarters
+* into the period after the next START, where every jump train is low, so
+* conversion nramp has no STOP. Jump order a b c d a e b c e d.
+BSTOP  sos    0     v = time < tswitch ? v(srmp) : time < tjump ? 0 :
++ (floor((time-tjump)/tper) - 10*floor((time-tjump)/(10*tper))) == 0 ? v(sja) :
++ (floor((time-tjump)/tper) - 10*floor((time-tjump)/(10*tper))) == 1 ? v(sjb) :
++ (floor((time-tjump)/tper) - 10*floor((time-tjump)/(10*tper))) == 2 ? v(sjc) :
++ (floor((time-tjump)/tper) - 10*floor((time-tjump)/(10*tper))) == 3 ? v(sjd) :
++ (floor((time-tjump)/tper) - 10*floor((time-tjump)/(10*tper))) == 4 ? v(sja) :
++ (floor((time-tjump)/tper) - 10*floor((time-tjump)/(10*tper))) == 5 ? v(sje) :
++ (floor((time-tjump)/tper) - 10*floor((time-tjump)/(10*tper))) == 6 ? v(sjb) :
++ (floor((time-tjump)/tper) - 10*floor((time-tjump)/(10*tper))) == 7 ? v(sjc) :
++ (floor((time-tjump)/tper) - 10*floor((time-tjump)/(10*tper))) == 8 ? v(sje) : v(sjd)
 BSTON  sons   0     v = {vdd} - v(sos)
 RSTOP  sos    sop   200
 RSTON  sons   son   200

@@ -15,7 +15,8 @@ from . import rawfile, transfer, waveform
 
 # conversion n, started on CLK rising edge n, is read half a period after edge n + 2
 LATENCY = 2
-# a jump whose dt lies this close to a ramp edge may read either neighbour
+# a jump whose dt lies this close to a ramp edge, or within one ramp step of
+# it, may read either neighbour
 EDGE_GUARD = 2e-12
 
 
@@ -51,18 +52,19 @@ def capture_window(period):
     return -period / 2 + 0.3e-9, period / 2 - 0.5e-9
 
 
-def check_jumps(dt, codes, edges, period):
+def check_jumps(dt, codes, edges, period, step=0.0):
     """Each jump conversion against the code that the ramp's edges give for its own dt."""
     low, high = capture_window(period)
+    guard = max(EDGE_GUARD, step)
     checked, errors, report = 0, 0, []
     for value, code in zip(dt, codes):
         if np.isnan(value) or not low <= value <= high:
             continue
         expected = int(np.sum(edges <= value))
         allowed = {expected}
-        near = np.abs(edges - value) < EDGE_GUARD
+        near = np.abs(edges - value) < guard
         if np.any(near):
-            allowed |= {int(np.sum(edges < value - EDGE_GUARD)), int(np.sum(edges <= value + EDGE_GUARD))}
+            allowed |= {int(np.sum(edges < value - guard)), int(np.sum(edges <= value + guard))}
         checked += 1
         if code not in allowed:
             errors += 1
@@ -74,6 +76,9 @@ def report(dt, codes, count, jumps, period):
     """Print the figures of a joined run: the ramp, then the jumps checked
     against the ramp's own edges. Returns the transfer, or None."""
     ramp_codes = codes[:count]
+    if jumps and not np.any(codes[count:count + jumps] != 0):
+        print("ramp: no figures, no jump gave a nonzero code, so the run shows no conversion at all")
+        return None
     print(f"nonzero_codes = {int(np.sum(ramp_codes != 0))}")
     print(f"code_max = {int(np.max(ramp_codes))}")
     try:
@@ -82,7 +87,8 @@ def report(dt, codes, count, jumps, period):
         print(f"ramp: no figures, {error}")
         return None
     if jumps:
-        checked, errors, lines = check_jumps(dt[count:count + jumps], codes[count:count + jumps], result.edges, period)
+        step = float(np.median(np.diff(dt[:count])))
+        checked, errors, lines = check_jumps(dt[count:count + jumps], codes[count:count + jumps], result.edges, period, step)
         for line in lines:
             print(line)
         print(f"jump_checked = {checked}")
@@ -119,11 +125,15 @@ def segment(folder, warm=0):
         raise RampError(f"{folder}/run.log has no {error.args[0]}") from None
     count, jumps = int(round(count)), int(round(jumps))
     dt, codes = conversions(rawfile.vectors(folder / "ramp.raw"), period, first, vdd)
-    if dt.size < count + jumps:
-        raise RampError(f"{folder}: {dt.size} readable conversions, not {count + jumps}")
+    if dt.size < count + 1 + jumps:
+        raise RampError(f"{folder}: {dt.size} readable conversions, not {count + 1 + jumps}")
     if np.any(np.isnan(dt[:count])):
         raise RampError(f"{folder}: a ramp conversion has no STOP edge")
-    keep = slice(warm, count + jumps)
+
+    # conversion `count` is the gap between the ramp and the jumps
+    if not np.isnan(dt[count]):
+        raise RampError(f"{folder}: conversion {count} should have no STOP edge")
+    keep = np.r_[warm:count, count + 1:count + 1 + jumps]
     return dt[keep], codes[keep], count - warm, jumps, period, -current * vdd
 
 

@@ -75,6 +75,9 @@ def deck(root, body, header, netlist, overrides, vvp):
     body = body.replace("$ROOT/build/rtl/tdc_encoder_cosim.vvp", vvp)
     lines += body.split("\n")[1:]
     lines += [f".param {name}={value}" for name, value in overrides.items()]
+    # ngspice can lose one of the last parameters after a redefinition, so
+    # spares stand last
+    lines.append(".param " + " ".join(f"ramp_spare{n}=0" for n in range(20)))
     return "\n".join(lines) + "\n.end\n"
 
 
@@ -97,8 +100,7 @@ def main(path):
         link.unlink(missing_ok=True)
         link.symlink_to(root / "build/rtl/tdc_encoder_cosim.vvp")
         overrides = dict(given)
-        overrides |= {"jlo": f"{dtlo:.6e}", "jhi": f"{dthi:.6e}",
-                      "dtlo": f"{dtlo + (first - WARM) * step:.6e}", "dthi": f"{dtlo + (first + size - 1) * step:.6e}",
+        overrides |= {"dtlo": f"{dtlo + (first - WARM) * step:.6e}", "dthi": f"{dtlo + (first + size - 1) * step:.6e}",
                       "nramp": str(size + WARM), "njump": str(jump)}
         (folder / "run.sp").write_text(deck(root, text, header, netlist, overrides, "encoder.vvp"))
         log = open(folder / "run.log", "w")

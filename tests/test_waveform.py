@@ -48,3 +48,17 @@ def test_jump_check_skips_outside_window():
     edges = -100e-12 + 30e-12 * np.arange(15)
     checked, errors, _ = ramp.check_jumps(np.array([1.8e-9, np.nan]), np.array([3, 3]), edges, 4e-9)
     assert (checked, errors) == (0, 0)
+
+
+def test_run_without_any_nonzero_code_gives_no_figures(capsys):
+    dt = np.concatenate([np.linspace(-1.7e-9, -0.9e-9, 17), [-318e-12, 408e-12]])
+    assert ramp.report(dt, np.zeros(19, dtype=int), 17, 2, 4e-9) is None
+    assert "nonzero_codes" not in capsys.readouterr().out
+
+
+def test_early_run_counts_nonzero_codes(capsys):
+    dt = np.concatenate([np.linspace(-1.7e-9, -0.9e-9, 17), [-318e-12, 408e-12]])
+    codes = np.zeros(19, dtype=int)
+    codes[-1], codes[4] = 8, 3
+    ramp.report(dt, codes, 17, 2, 4e-9)
+    assert "nonzero_codes = 1" in capsys.readouterr().out
