@@ -187,8 +187,22 @@ which moves t0 and the whole code range earlier in the window.
 The first segmented ramp placed the five jump trains as fractions of the
 segment's own dt span, so in the last segment they all fell between 277 and
 433 ps and the jumps covered only codes 14 and 15. Fix: the jump trains take
-their own span (jlo, jhi), which the bench command sets to the whole ramp's
-span in every segment.
+their own span (jlo, jhi), the nominal ramp span, which no segment or row
+changes.
+
+3.4 Early-STOP run could pass without converting
+------------------------------------------------
+
+The early_stop row counts nonzero codes in a coarse-range run whose STOP
+comes 1.7 to 0.9 ns before START. A converter or encoder that never leaves
+code 0 would pass it. Fix: that run also converts the 20 jumps across the
+nominal span, and the bench prints no figure when none of them reads a
+nonzero code. A first try switched from the early ramp to the jump trains at
+a fixed phase of the period, which put two STOP edges near one START edge
+(``two STOP edges near the START edge`` from the bench, scratch run at tt).
+Fix: STOP is held low from the fall of the last ramp pulse to three quarters
+into the following period, so one conversion between the ramp and the jumps
+has no STOP, and the bench checks that it has none.
 
 4. Run time (R2)
 ================
