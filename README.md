@@ -67,9 +67,10 @@ above the last it is 15, and any pattern with tap 0 unset reads 0.
 
 Every figure below is from the schematic: the transistor netlists of all
 blocks with estimated wire loads, simulated in ngspice with the encoder
-co-simulated in Icarus. Each was taken by the sign-off run
-(`signoff run signoff/tdc.toml`, run by `.ci/run` on a clean clone), in the
-bench named in the second column. The ramp is fine range at 250 MS/s unless
+co-simulated in Icarus. Each was taken by the whole sign-off run
+(`signoff run signoff/tdc.toml`, signoff 1.6c) that `.ci/run` made on a clean
+clone of this revision, in the bench named in the second column; the same
+run leaves the full table in `build/signoff/tdc/spec/table.md`. The ramp is fine range at 250 MS/s unless
 the row says otherwise.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot |
@@ -94,9 +95,9 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot
 (1.32 V, 105 C). At ss_cold and 500 MS/s a code near the top of the capture
 window (dt = 408 ps) is captured before the sampler has decided, so those two
 stretch rows are unmet (design notes, section 3.2). The whole sign-off run
-takes about 50 minutes on eight cores. The real-number model, the encoder's own bench
-and flow, the drawn core and the planted faults are not built yet; they stand
-in `signoff/pending`.
+takes about 50 minutes on eight cores. The real-number model, the encoder's
+own bench and flow, the drawn core and the planted faults are not built yet;
+they stand in `signoff/pending`.
 
 ## 3. Use
 
