@@ -248,4 +248,7 @@ whole ``.ci/run``                            49.4 min
 
 The first whole run started every bench at once (``-j 8``), 32 ngspice
 processes on eight cores, and its spec check took 3561 s. Two benches at a
-time is the default of ``make signoff`` since.
+time is the default of ``make signoff`` since. The third run, on the final
+bench code (early-STOP runs also converting the 20 jumps, section 3.4), took
+54.3 minutes for the whole ``.ci/run``, 3252 s of it in the spec check, with
+the same figures as the second.

@@ -95,7 +95,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot
 (1.32 V, 105 C). At ss_cold and 500 MS/s a code near the top of the capture
 window (dt = 408 ps) is captured before the sampler has decided, so those two
 stretch rows are unmet (design notes, section 3.2). The whole sign-off run
-takes about 50 minutes on eight cores. The real-number model, the encoder's
+takes about 55 minutes on eight cores. The real-number model, the encoder's
 own bench and flow, the drawn core and the planted faults are not built yet;
 they stand in `signoff/pending`.
 
