@@ -212,8 +212,11 @@ clean clone of the project with an empty HOME (``make signoff``, that is
 ``signoff run -j 2 signoff/tdc.toml``). Each ramp run starts four ngspice
 processes, so eight simulations shared the eight cores for most of the run.
 
-The ramp bench prints the CPU time of its simulations per simulated
-conversion (``ramp.cpu_s_per_conversion``), in the following table.
+The ramp bench prints the CPU time of its simulations divided by the ramp,
+jump and warm-up conversions (``ramp.cpu_s_per_conversion``). Each segment
+also simulates two lead-in periods, the gap conversion and two tail periods,
+which are in the CPU time but not in the count, so the figures overstate the
+cost of one conversion by about 6 %. They are in the following table.
 
 =========  ===========  ===========
 Corner     250 MS/s     500 MS/s
