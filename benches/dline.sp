@@ -31,6 +31,12 @@ XDUT   dp dn rng iref
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
 + vdd 0 tdc_delayline
 
+* estimated tap route to the samplers
+XROUTE
++ tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
++ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
++ 0 tdc_taproute
+
 * samplers in precharge, clock held low
 XS0    tp0  tn0  0 q0  qb0  vdd 0 tdc_sampler
 XS1    tp1  tn1  0 q1  qb1  vdd 0 tdc_sampler

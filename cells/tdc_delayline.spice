@@ -33,38 +33,4 @@ XD13  tp12 tn12 tp13 tn13 vbp vbn vdd vss tdc_dcell
 XD14  tp13 tn13 tp14 tn14 vbp vbn vdd vss tdc_dcell
 XD15  tp14 tn14 tp15 tn15 vbp vbn vdd vss tdc_dcell
 
-* estimated wire loads, tap to sampler
-XWP0  tp0  vss cparasitic c=2f
-XWN0  tn0  vss cparasitic c=2f
-XWP1  tp1  vss cparasitic c=2f
-XWN1  tn1  vss cparasitic c=2f
-XWP2  tp2  vss cparasitic c=2f
-XWN2  tn2  vss cparasitic c=2f
-XWP3  tp3  vss cparasitic c=2f
-XWN3  tn3  vss cparasitic c=2f
-XWP4  tp4  vss cparasitic c=2f
-XWN4  tn4  vss cparasitic c=2f
-XWP5  tp5  vss cparasitic c=2f
-XWN5  tn5  vss cparasitic c=2f
-XWP6  tp6  vss cparasitic c=2f
-XWN6  tn6  vss cparasitic c=2f
-XWP7  tp7  vss cparasitic c=2f
-XWN7  tn7  vss cparasitic c=2f
-XWP8  tp8  vss cparasitic c=2f
-XWN8  tn8  vss cparasitic c=2f
-XWP9  tp9  vss cparasitic c=2f
-XWN9  tn9  vss cparasitic c=2f
-XWP10 tp10 vss cparasitic c=2f
-XWN10 tn10 vss cparasitic c=2f
-XWP11 tp11 vss cparasitic c=2f
-XWN11 tn11 vss cparasitic c=2f
-XWP12 tp12 vss cparasitic c=2f
-XWN12 tn12 vss cparasitic c=2f
-XWP13 tp13 vss cparasitic c=2f
-XWN13 tn13 vss cparasitic c=2f
-XWP14 tp14 vss cparasitic c=2f
-XWN14 tn14 vss cparasitic c=2f
-XWP15 tp15 vss cparasitic c=2f
-XWN15 tn15 vss cparasitic c=2f
-
 .ends tdc_delayline
