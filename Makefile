@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/tdc.toml
 
-.PHONY: all rtl test pytest encoder-test signoff ramp-tt clean
+.PHONY: all rtl layout test pytest encoder-test signoff ramp-tt clean
 
 all: rtl
 
@@ -16,6 +16,18 @@ rtl: build/rtl/tdc_encoder_cosim.vvp
 build/rtl/tdc_encoder_cosim.vvp: rtl/tdc_encoder.sv rtl/tdc_encoder_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s tdc_encoder_cosim -o $@ $^
+
+# drawn core: the GDS for sign-off and the picture in doc/
+KLAYOUT     ?= klayout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/gds/tdc_delayline.gds doc/tdc_delayline_layout.png
+
+build/gds/tdc_delayline.gds: layout/tdc_delayline.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $<
+
+doc/tdc_delayline_layout.png: layout/tdc_delayline.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $< -rd png=$@
 
 # tests
 test: pytest encoder-test
