@@ -6,9 +6,10 @@ TM2.bR on one cell of a GDS, flattened. The values follow the kit's layout
 rules (sections 5.16, 5.17, 5.25 and 7.2) as its KLayout deck states them.
 
 Usage, from the project root:
-    python3 -m tdcmeas.rules GDS [CELL]
+    python3 -m tdcmeas.rules GDS [CELL] [--netlist NETLIST]
 """
 
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -213,12 +214,50 @@ def print_report(report):
             print(violation.text())
 
 
+# ----------------------------------------------------------------------------
+# Layout against its extraction
+# ----------------------------------------------------------------------------
+
+def subckt_ports(path, name):
+    """Port names of subcircuit name in a SPICE netlist, continuation lines joined."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"{path}: no such netlist")
+    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", text)
+    if not match:
+        raise RuleError(f"{path}: no subcircuit {name}")
+    return [word for word in match[1].split() if "=" not in word]
+
+
+def check_labels(path, cell_name, netlist):
+    """Every port of the extracted cell carries a label in the measured GDS, so
+    the layout measured here is the one that the benches simulate."""
+    layout, cell = load(path, cell_name)
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in cell.begin_shapes_rec(index):
+            if shape.shape().is_text():
+                labels.add(shape.shape().text_string.lower())
+    missing = [port for port in subckt_ports(netlist, cell.name) if port.lower() not in labels]
+    if missing:
+        raise RuleError(f"{path}: no label for port {', '.join(missing)} of {cell.name} in {netlist}")
+
+
 def main(argv):
-    if not 1 <= len(argv) <= 2:
-        print("usage: python3 -m tdcmeas.rules GDS [CELL]", file=sys.stderr)
+    arguments = list(argv)
+    netlist = None
+    if "--netlist" in arguments:
+        at = arguments.index("--netlist")
+        netlist = arguments[at + 1] if at + 1 < len(arguments) else None
+        del arguments[at:at + 2]
+    if not 1 <= len(arguments) <= 2 or ("--netlist" in argv and not netlist):
+        print("usage: python3 -m tdcmeas.rules GDS [CELL] [--netlist NETLIST]", file=sys.stderr)
         return 2
     try:
-        report = measure(*argv)
+        report = measure(*arguments)
+        if netlist:
+            check_labels(arguments[0], report.cell, netlist)
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1

@@ -193,3 +193,39 @@ def test_module_runs(tmp_path):
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "no such file" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Layout against its extraction
+# ----------------------------------------------------------------------------
+
+def labelled(tmp_path, names):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("top")
+    for layer, *corners in TIE:
+        cell.shapes(layout.layer(*rules.LAYERS[layer])).insert(db.DBox(*corners))
+    metal = layout.layer(*rules.LAYERS["Metal1"])
+    for k, name in enumerate(names):
+        cell.shapes(metal).insert(db.DText(name, 0.5 + k, 0.5))
+    path = tmp_path / "layout.gds"
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("ports, code", [("a b vss", 0), ("a b c vss", 1), ("vss b a", 0)])
+def test_netlist_ports_need_labels(tmp_path, capsys, ports, code):
+    netlist = tmp_path / "top.spice"
+    netlist.write_text(f"* extracted\n.subckt top {ports.split()[0]}\n+ {' '.join(ports.split()[1:])}\nC1 a b 1f\n.ends\n")
+    path = labelled(tmp_path, ["a", "B", "vss"])
+    assert rules.main([str(path), "--netlist", str(netlist)]) == code
+    if code:
+        assert "no label for port c" in capsys.readouterr().err
+
+
+def test_netlist_without_the_cell_fails(tmp_path, capsys):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other a\n.ends\n")
+    assert rules.main([str(labelled(tmp_path, ["a"])), "--netlist", str(netlist)]) == 1
+    assert rules.main([str(labelled(tmp_path, ["a"])), "--netlist", str(tmp_path / "none.spice")]) == 1
+    assert rules.main([str(labelled(tmp_path, ["a"])), "--netlist"]) == 2
