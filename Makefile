@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/tdc.toml
 
-.PHONY: all rtl layout test pytest encoder-test signoff ramp-tt clean
+.PHONY: all setup rtl layout test pytest encoder-test signoff ramp-tt clean
 
 all: rtl
 
@@ -29,8 +29,15 @@ build/gds/tdc_delayline.gds: layout/tdc_delayline.py
 doc/tdc_delayline_layout.png: layout/tdc_delayline.py
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $< -rd png=$@
 
+# Python packages that the measurement code, the layout script and the tests
+# import
+PACKAGES := numpy scipy pytest matplotlib klayout
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
+
 # tests
-test: pytest encoder-test
+test: setup pytest encoder-test
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -38,17 +45,28 @@ pytest:
 encoder-test:
 	bash tests/encoder/run_encoder_test.sh
 
-# Sign-off, every check of every configuration. Each ramp run starts four
-# ngspice processes, so two benches at a time fill eight cores; more only
-# share the cores and cost CPU time.
-JOBS ?= 2
+# Sign-off, every check of both configurations. The drawn core's run is
+# short and goes alongside. Each ramp run starts four ngspice processes and
+# takes one slot, so four slots keep eight cores busy while the short benches
+# still find room.
+JOBS ?= 4
 
-signoff: rtl
-	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
+signoff: setup rtl layout
+	$(SIGNOFF) run -j 2 signoff/tdc_delayline.toml > build/signoff-tdc_delayline.log 2>&1 & \
+	line=$$!; \
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG); tdc=$$?; \
+	wait $$line; core=$$?; \
+	echo; cat build/signoff-tdc_delayline.log; \
+	exit $$((tdc > core ? tdc : core))
 
-# the whole converter at the typical corner
-ramp-tt: rtl
-	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
+# One fine-range ramp at 250 MS/s at tt, about 15 minutes. The overrides give
+# every ramp row the same conditions, so the early-STOP and 500 MS/s variants
+# collapse into this one run.
+DTLO := $(shell sed -n 's/^\.param dtlo=//p' benches/ramp.sp)
+DTHI := $(shell sed -n 's/^\.param dthi=//p' benches/ramp.sp)
+
+ramp-tt: setup rtl layout
+	$(SIGNOFF) sim $(CONFIG) ramp --corner tt --at fs_mhz=250 --at rngv=0 --at step=2p --at dtlo=$(DTLO) --at dthi=$(DTHI)
 
 clean:
 	rm -rf build

@@ -13,12 +13,12 @@
 .param iref=20u
 .param tper={1e-6/fs_mhz}
 .param step=2p
-.param dtlo=-350p
-.param dthi=440p
+.param dtlo=-330p
+.param dthi=530p
 .param nramp={floor((dthi-dtlo)/step+0.5)+1}
 .param njump=20
-.param jlo=-350p
-.param jhi=440p
+.param jlo=-330p
+.param jhi=530p
 .param tfirst={2*tper}
 .param tswitch={tfirst+(nramp-1)*tper+dthi+tper/2+20p}
 .param tjump={tfirst+(nramp+0.75)*tper}

@@ -147,7 +147,98 @@ The ramp must show code 0 and code 15 with 2 LSB to spare at every corner,
 from one fixed span. Scratch ramps in 25 ps steps placed the outer edges at
 -162 and 338 ps (tt), -238 and 288 ps (ss_cold) and -112 and 338 ps
 (ff_hot), because the STOP tree's insertion delay moves t0 with the corner.
-The span is -350 to 440 ps, 396 conversions.
+The span was -350 to 440 ps, 396 conversions, for the schematic line.
+
+The extracted line has a longer LSB, and edge 15 lies 16 cell delays from the
+START pin, so the span was set again from scratch ramps of the extracted line
+in 8 ps steps over -500 to 700 ps (``signoff sim`` of a scratch configuration
+with ``--at step=8p``). The outer edges were -144 and 432 ps at tt
+(LSB 41.1 ps), -224 and 376 ps at ss_cold (42.9 ps) and -112 and 408 ps at
+ff_hot (37.1 ps). With 2 LSB to spare at each end they ask for -310 to
+514 ps, and the span is -330 to 530 ps, 431 conversions. The jump trains take
+the same span.
+
+2.5 Simulation options on continuous figures (R9)
+-------------------------------------------------
+
+The fine-range transient of the ``dline`` bench (line with bias, input
+buffer, tap route and 16 samplers in precharge, schematic) was run once per
+setting at tt, ss_cold and ff_hot, and the 16 tap crossing times were
+compared. The settings were reltol of 1e-4, 3e-4 and 1e-3 with gear, each
+under the ramp's own step control (``tran 20p``, so a largest step of
+20 ps), and the same with a largest step of 1 to 10 ps and with a tighter
+charge tolerance. The reference is the run with a 1 ps largest step, where
+every reltol gives the same crossings within 0.004 ps. The scratch decks were
+the ``dline`` run folders of ``signoff sim`` with their options and
+``tran`` line replaced, one ngspice process a run, three at a time. The
+following table gives the worst difference of any tap crossing time, the
+worst error of one tap-to-tap delay, and the CPU time of the 3.2 ns
+transient. No run stopped on 'timestep too small'.
+
+========  ===========================  ==========  ==========  =========  ======
+Corner    Setting                      Against     Against     Worst      CPU
+                                       1e-4 run    converged   spacing
+========  ===========================  ==========  ==========  =========  ======
+tt        reltol 1e-4, 20 ps step      0           15.9 ps     1.45 ps    2.5 s
+tt        reltol 3e-4, 20 ps step      3.8 ps      19.6 ps     1.93 ps    2.7 s
+tt        reltol 1e-3, 20 ps step      4.5 ps      20.4 ps     1.58 ps    2.0 s
+tt        reltol 1e-4, 5 ps step       14.1 ps     1.8 ps      0.14 ps    4.9 s
+tt        reltol 1e-4, 2 ps step       15.7 ps     0.23 ps     0.02 ps    9.6 s
+tt        reltol 1e-4, chgtol 1e-18    15.4 ps     0.50 ps     0.07 ps    9.1 s
+ss_cold   reltol 1e-4, 20 ps step      0           10.8 ps     1.38 ps    3.0 s
+ss_cold   reltol 3e-4, 20 ps step      1.1 ps      11.2 ps     1.00 ps    2.7 s
+ss_cold   reltol 1e-3, 20 ps step      1.5 ps      9.6 ps      0.88 ps    2.2 s
+ss_cold   reltol 1e-4, 5 ps step       10.3 ps     0.56 ps     0.09 ps    5.3 s
+ss_cold   reltol 1e-4, 2 ps step       10.8 ps     0.07 ps     0.01 ps    11.0 s
+ss_cold   reltol 1e-4, chgtol 1e-18    10.5 ps     0.27 ps     0.07 ps    8.6 s
+ff_hot    reltol 1e-4, 20 ps step      0           13.6 ps     1.19 ps    2.9 s
+ff_hot    reltol 3e-4, 20 ps step      5.8 ps      19.4 ps     1.84 ps    2.4 s
+ff_hot    reltol 1e-3, 20 ps step      6.0 ps      19.6 ps     1.71 ps    2.3 s
+ff_hot    reltol 1e-4, 5 ps step       11.2 ps     2.3 ps      0.17 ps    4.7 s
+ff_hot    reltol 1e-4, 2 ps step       13.2 ps     0.32 ps     0.03 ps    11.2 s
+ff_hot    reltol 1e-4, chgtol 1e-18    13.3 ps     0.30 ps     0.04 ps    9.9 s
+========  ===========================  ==========  ==========  =========  ======
+
+Under the ramp's step control, 3e-4 and 1e-3 move tap crossings by 1.1 to
+6.0 ps from the 1e-4 run, far past the 0.5 ps allowed, so reltol stays at
+1e-4 and no sign-off time is won from it.
+
+The table shows a larger fault in the setting itself. With a 20 ps largest
+step, the 1e-4 run is 10.8 to 15.9 ps late at tap 15 against the converged
+run, a single tap-to-tap delay is off by up to 1.45 ps, and the LSB reads
+2 to 3 % long. Reltol hardly matters, because the step is not held by the
+truncation error of the transistor charges. Those charges are a few fC,
+below ngspice's default charge tolerance (chgtol = 1e-14 C), so only the
+largest step bounds the error. A chgtol of 1e-18 C brings the crossings
+within 0.5 ps at a 20 ps largest step, and a 2 ps largest step within
+0.33 ps.
+
+Both accurate settings cost 2.4 to 2.7 times the CPU in the whole converter.
+A short ramp at tt (41 ramp conversions, 20 jumps and 8 warm-up conversions,
+four segments, on the shared machine) took the following CPU per conversion.
+
+==============================  ====================
+Setting                         CPU per conversion
+==============================  ====================
+reltol 1e-4, 20 ps step         8.3 s
+reltol 3e-4, 20 ps step         6.2 s
+reltol 1e-3, 20 ps step         4.5 s
+reltol 1e-4 with KLU            8.8 s
+reltol 1e-4, chgtol 1e-17       22.5 s
+reltol 1e-4, 2 ps step          19.6 s
+==============================  ====================
+
+At 20 s per conversion the six full ramps alone would take about two hours
+on eight cores, so the ramp keeps reltol 1e-4 with its 20 ps step, and its
+figures carry the error above: code edges are placed to within about
+1.5 ps of each other (0.04 LSB of DNL) but up to 16 ps late in absolute
+terms, and its LSB reads 2 to 3 % long. The function, DNL and jump rows hold
+with that error. The line's own figures (lsb_fine, lsb_ratio, inl_fine) come
+from the ``dline`` bench, whose ``tran 2p`` makes its largest step 2 ps, so
+they are within 0.33 ps of the converged run. The mismatch benches use a
+2 ps largest step as well. The model's agreement with the transistors needs
+absolute edges within 9 ps, so its block runs and its ramp must share one
+step control, chosen from this table.
 
 3. Blocks
 =========
@@ -255,3 +346,181 @@ time is the default of ``make signoff`` since. The third run, on the final
 bench code (early-STOP runs also converting the 20 jumps, section 3.4), took
 54.3 minutes for the whole ``.ci/run``, 3252 s of it in the spec check, with
 the same figures as the second.
+
+5. Drawn core
+=============
+
+5.1 Layout
+----------
+
+The delay line with its bias is drawn by ``layout/tdc_delayline.py`` from
+the kit's PCells (``make layout``, about 4 s). DL, D0 to D15 and D16 sit in
+one row at a 5 um pitch. Each cell has its two loads as one six-finger PMOS
+mirrored about the cell's centre, its input pair as one two-finger device
+on a shared tail, and its tail above. tp and tn leave on Metal2 to the lower
+edge 2.3 um apart and reach the next cell on two Metal3 tracks 1 um apart,
+and no tap crosses its own partner. The bias sits at the input end. Its
+mirror row holds XMREF on the two centre fingers with XMMIR on nine fingers
+either side and a vss dummy at each end. Its diode row is ordered
+C F C C N F F C C (fine, coarse and the vbn unit N), which puts the fine and
+the coarse centroids both on the vbn unit, with a vdd dummy at each end.
+A ptap strip under the vss rail keeps every NMOS within about 6.5 um of a
+substrate tie. The core is 1312 um\ :sup:`2`.
+
+The dummies at the row ends are whole delay cells (DL, D16), which the
+schematic holds as well. The device dummies of the bias rows have every
+terminal on one rail, so LVS drops them and the schematic needs none.
+
+The following failures were met while drawing.
+
+=====================================  ==========================================
+Failure                                Cause and fix
+=====================================  ==========================================
+DRC pSD.b                              Single-finger diode units at a 1.6 um
+                                       pitch left 0.30 um gaps in pSD (0.31 um
+                                       allowed). One pSD box now covers the row.
+DRC M2.c1                              A Via1 sat on a Metal2 jog where the tap
+                                       left the pair drain. The via moved onto
+                                       a Metal1 extension inside the straight
+                                       Metal2 wire.
+Rows judged on the schematic           The input buffer, tap route and samplers
+                                       were listed as cells without layout, so
+                                       kind analog held every row to the
+                                       schematic. They are now plain
+                                       subcircuits through ``[spice] include``.
+lsb_fine 44.3 ps at ss_cold            The taps ran 0.82 um apart (0.49 fF of
+                                       partner coupling) and the jump tracks ran
+                                       over the tail. A vdd shield between the
+                                       taps cut the coupling to 0.28 fF but added
+                                       0.33 fF to each side, so it was dropped.
+                                       tn moved to the outer load drain, 2.3 um
+                                       from tp, the tracks were lowered and the
+                                       tail rises on Metal1. The LSB went to
+                                       43.7 and then 42.5 ps.
+=====================================  ==========================================
+
+5.2 Extracted tap capacitance
+-----------------------------
+
+The bench ``tapcap`` of ``signoff/tdc_delayline.toml`` sums the capacitors
+of the extraction on every tap, with the coupling between tp and tn counted
+twice. The following table gives what it printed
+(``signoff sim signoff/tdc_delayline.toml tapcap``).
+
+=========================  ==========  ==========  ==================
+Net                        Wiring      Of which    Spread over taps
+                                       partner
+=========================  ==========  ==========  ==================
+tp, coupling counted twice 2.76 fF     0.32 fF     0.03 fF (tp15)
+tn, coupling counted twice 2.17 fF     0.32 fF     below 0.01 fF
+vbp                        54 fF
+vbn                        40 fF
+=========================  ==========  ==========  ==================
+
+The architecture's budget assumed 1.2 to 1.9 ps for each added femtofarad.
+The extraction shows more. With every capacitor that touches a tap removed
+from the extraction, ``dline`` at ss_cold gave 32.8 ps against 37.1 ps on
+the schematic, because the extracted devices carry ``pre_layout=0`` and lose
+the model's estimate of their own wiring (about 4.3 ps). The drawn tap
+wiring then adds 9.7 ps, about 4 ps for each femtofarad on a tap side. At
+the longest-LSB condition (ss, 1.08 V, 105 C), where the schematic reads
+41.8 ps, the 45 ps limit therefore leaves about 0.8 fF a side over the
+schematic, and the drawn 2.2 to 2.8 fF exceed it (section 6).
+
+5.3 Figures on the extraction
+-----------------------------
+
+The following table gives the ``dline`` figures of the extracted line next
+to the schematic's, from ``signoff sim`` of the two configurations at each
+corner.
+
+=========  ===================  ===================  ==============
+Corner     Fine LSB, schematic  Fine LSB, extracted  Ratio, extr.
+=========  ===================  ===================  ==============
+tt         35.05 ps             40.62 ps             2.02
+ss_cold    37.12 ps             42.50 ps             2.14
+ff_hot     31.86 ps             36.87 ps             2.00
+=========  ===================  ===================  ==============
+
+6. Crossings
+============
+
+6.1 Conditions and passives
+---------------------------
+
+Each block's shortest bench was run once outside sign-off at the crossings
+that the specification's ranges allow, from a scratch configuration that
+holds the kit's corners below and the project's cells, with the line from its
+extraction. The passives of this design are the estimated wire loads
+(``cparasitic`` in the tap route, the STOP tree and the encoder wires), which
+follow the kit's capacitor corner (0.9 times at bcs, 1.1 times at wcs). The
+extracted wiring of the core is plain capacitance and follows no corner, and
+the MOS decoupling devices of the bias are transistors and follow the MOS
+corner. The IP holds no resistor or MIM capacitor. The passives were
+therefore crossed against the transistors by giving ss the bcs capacitors
+and ff the wcs capacitors.
+
+6.2 Delay line
+--------------
+
+The following table gives the ``dline`` figures of the extracted line at
+every crossing (``signoff sim`` of the scratch configuration, one run a
+condition).
+
+=============  =======  ======  =====  ==========  ============  =======  =========
+Condition      Process  Supply  Temp   Fine LSB    Coarse LSB    Ratio    Settling
+=============  =======  ======  =====  ==========  ============  =======  =========
+tt             tt       1.20 V  27 C   40.62 ps    82.23 ps      2.025    2
+ss_cold        ss       1.08 V  -20 C  42.50 ps    91.15 ps      2.145    2
+ff_hot         ff       1.32 V  105 C  36.87 ps    73.71 ps      1.999    2
+ss, hot, low   ss       1.08 V  105 C  47.80 ps    89.09 ps      1.864    2
+ss, hot, high  ss       1.32 V  105 C  45.36 ps    89.57 ps      1.975    2
+ff, hot, low   ff       1.08 V  105 C  38.43 ps    72.86 ps      1.896    2
+ff, cold, high ff       1.32 V  -20 C  36.08 ps    75.18 ps      2.084    2
+ss, bcs caps   ss       1.08 V  -20 C  41.07 ps    87.63 ps      2.134    2
+ff, wcs caps   ff       1.32 V  105 C  38.23 ps    76.74 ps      2.008    2
+=============  =======  ======  =====  ==========  ============  =======  =========
+
+The ratio holds everywhere. The fine LSB misses 45 ps at ss and 105 C at
+both supply ends, so the longest LSB is at slow and hot as the review
+predicted (R12). The case is kept as the own rows lsb_fine_slow_hot and
+lsb_ratio_slow_hot of ``signoff/tdc.toml`` (ss_cold with 105 C, at 1.08 V
+and 1.32 V), and the LSB row stands in ``signoff/pending``.
+
+6.3 Cause of the slow-hot miss
+------------------------------
+
+At ss, 1.08 V and 105 C the fine range runs out of headroom. A transient of
+the schematic line there put vbp at 0.12 V, so the PMOS diode units carry
+their 60 uA with 0.96 V across them and the bias mirror (XMMIR) sits in
+triode. A sweep of IREF on the schematic (20, 22 and 24 uA) fits
+delay = a + b/IREF with a fixed part of 24 ps at ss, 1.08 V, 105 C against
+11 ps at ss_cold, so there the LSB follows the current weakly and the
+coarse range less so. On top of this the drawn tap wiring adds 4 ps a
+femtofarad (section 5.2). The three attempts below were made on the
+schematic at the crossings, each with its own scratch copy of
+``tdc_dcell`` and ``tdc_bias``.
+
+=======================================  =================================================
+Attempt                                  Result (schematic)
+=======================================  =================================================
+1. PMOS units and loads 1.5 um wide,     Fine LSB 33.1 ps at ss, hot, low, but the ratio
+   same current                          rises to 2.44 there and 2.23 at ss_cold, while
+                                         the drain capacitance takes tt to 37.8 ps.
+2. PMOS units and loads 2 um wide        Ratio from 1.65 (ff, cold, high) to 2.56 (ss, hot,
+                                         low), tt fine LSB 40.8 ps.
+3. PMOS units and loads 1.2 um wide      Ratio 1.85 to 2.17 and fine LSB 38.2 ps at ss, hot,
+                                         low, but 40.3 ps at ss, hot, high. The extraction
+                                         adds 14 to 16 % to the LSB and 0.07 to 0.09 to the
+                                         ratio, which gives about 46.5 ps and, at ss_cold,
+                                         a ratio near 2.25, both out of range.
+=======================================  =================================================
+
+Wider PMOS units restore the headroom but add drain capacitance to every tap,
+and the ratio moves with the headroom in both directions, so no width alone
+holds both rows. More current (IREF 24 uA equivalent) shortens the slow-hot
+LSB to 38.9 ps on the schematic but lowers the ratio there to 1.71. The mend
+needs less tap capacitance as well as more headroom: smaller sampler input
+devices or a shorter tap route, with the PMOS units resized, and the core
+redrawn. It is left open, with the rows listed.
+

@@ -4,7 +4,9 @@ kemlin-tdc design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases through it by hand. A second reading of the plan and
-the specification added cases S1 and S2. The table below keeps each fault
+the specification added cases S1 and S2. The first cut was then read as a
+design review together with the plan for the drawn core, the model and the
+flow, which added cases R8 to R12 and F1 to F5. The table below keeps each fault
 that held, its severity, the fix, and the test or run that covers it. Where
 the part is not built yet, the row says so and the item stands in
 ``signoff/pending``.
@@ -106,3 +108,91 @@ the part is not built yet, the row says so and the item stands in
        block runs at each corner as its means, and its sigmas from the
        differences between the mismatch and nominal runs.
      - Model bench (pending, with this rule in its entry).
+   * - R8
+     - At 500 MS/s and ss_cold a STOP beyond full scale reaches the
+       samplers about 0.5 ns late, and the latches settle after the capture
+       edge at T/2, so the code is the previous conversion's.
+     - medium (stretch)
+     - None yet. A shorter STOP path, a faster decision or capture on a
+       delayed STOP comes after the specification is built.
+     - Own stretch row jumps_500 at every corner (4 errors at ss_cold,
+       design notes section 3.2); listed in ``signoff/pending``.
+   * - R9
+     - Reltol 1e-4 was kept on a 2 ps ramp that cannot tell a 0.1 ps error
+       from a 2 ps one, and CI was estimated at 95 to 100 minutes.
+     - high
+     - Options chosen on tap crossing times. Reltol 3e-4 and 1e-3 move
+       crossings by 1.1 to 6.0 ps, so 1e-4 stays. The same runs show that
+       the 20 ps largest step of the ramp leaves crossings up to 16 ps late
+       against a converged run, because the transistor charges lie below
+       the default charge tolerance; the accurate settings cost 2.4 to 2.7
+       times the CPU and are not affordable in the ramp.
+     - Table of settings against timing error and CPU in the design notes
+       (section 2.5); per-check times of the whole ``.ci/run`` in section 4.
+   * - R10
+     - The two input buffers drive different loads, so a model that takes
+       one buffer delay for both is off by up to the whole model_edges
+       limit.
+     - medium
+     - The model's block benches give the START and STOP insertion delays
+       with their real loads.
+     - Not built yet: the agree bench, with the model (``signoff/pending``).
+   * - R11
+     - On a fresh machine ``make test`` fails for want of pytest and scipy,
+       and the README's run command runs every ramp variant.
+     - low
+     - ``make setup`` installs what the tests and benches import; ``make
+       test`` and ``make ramp-tt`` call it. ``make ramp-tt`` runs the
+       fine-range 250 MS/s ramp at tt alone and prints its figures.
+     - Both README commands run in a clean clone with an empty HOME.
+   * - R12
+     - The longest LSB is at slow and hot, not at ss_cold, and the fixed
+       ramp span ends short of 2 LSB past edge 15 there.
+     - high
+     - Confirmed on the extracted line: 47.8 ps at ss, 1.08 V, 105 C and
+       45.4 ps at ss, 1.32 V, 105 C, against 45 ps. The fine range runs out
+       of headroom there (vbp at 0.12 V, the bias mirror in triode). Not
+       mended yet. The ramp span is set from the extracted edges.
+     - Own rows lsb_fine_slow_hot and lsb_ratio_slow_hot on ``dline``,
+       listed in ``signoff/pending`` with three recorded attempts (design
+       notes, section 5).
+   * - F1
+     - Once the core is drawn, a circuit fault that patches only its
+       schematic never reaches the extracted netlist that the rows
+       simulate.
+     - high
+     - The range-pin fault patches ``cells/tdc_bias.spice`` and the layout
+       script alike, and its build redraws the core.
+     - Fault range_pin_inverted, caught by spec:lsb_ratio in
+       ``signoff run signoff/tdc.toml``.
+   * - F2
+     - With the tap-route estimate only in ``tdc_analog``, the ``dline``
+       bench and the model see a lighter line than the converter.
+     - high
+     - One load block, ``tdc_taproute``, instantiated by ``tdc_analog``, the
+       ``dline`` bench and the mismatch benches.
+     - ``cells/tdc_taproute.spice``; the ``dline`` LSB against the ramp LSB
+       in the design notes (section 4).
+   * - F3
+     - More LSB from the drawn wiring moves edge 15 past the fixed ramp
+       span, so the ramp gives no figures.
+     - high
+     - Span set from the extracted edges at tt, ss_cold and ff_hot with
+       2 LSB to spare at each end.
+     - Ramp rows give figures at every corner on the extracted line
+       (design notes, section 4).
+   * - F4
+     - Paired tp and tn wiring couples twice, and the wiring budget per tap
+       side is a few fF.
+     - medium
+     - tp and tn leave 2.3 um apart on Metal2 and jump on Metal3 tracks 1 um
+       apart. The extracted wiring is 2.76 fF (tp) and 2.17 fF (tn) a tap,
+       coupling counted twice, equal on every tap within 0.03 fF.
+     - Bench ``tapcap`` (own row tap_wiring_spread) in
+       ``signoff/tdc_delayline.toml``; lsb_fine on the extraction.
+   * - F5
+     - No single size slip in one delay cell fails the model's 3 sigma DNL.
+     - medium
+     - The slipped-driver fault goes in the STOP tree, which stays
+       schematic.
+     - Not built yet: comes with the model bench (``signoff/pending``).

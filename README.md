@@ -2,11 +2,13 @@
 
 kemlin-tdc is a 4-bit flash time-to-digital converter, hard IP on IHP SG13G2
 (sg13_lv devices, one 1.2 V supply). It is the phase detector of a digital PLL
-at 250 MS/s. A fine range of about 35 ps per LSB serves locked tracking and a
-coarse range of about 70 ps per LSB serves acquisition. Every circuit is a
-hand-written SPICE subcircuit; the encoder is synthesisable SystemVerilog that
-runs inside the transistor simulations through ngspice's co-simulation with
-Icarus.
+at 250 MS/s. A fine range of about 40 ps per LSB serves locked tracking and a
+coarse range of about 80 ps per LSB serves acquisition. Every circuit is a
+hand-written SPICE subcircuit, and the encoder is synthesisable SystemVerilog
+that runs inside the transistor simulations through ngspice's co-simulation
+with Icarus. The core, the delay line with its bias, is drawn from the kit's
+PCells by a KLayout script, and every simulation of the converter uses its
+extracted netlist.
 
 ## 1. Design
 
@@ -41,9 +43,19 @@ The blocks and their ports are listed in the following table.
 | Delay line | cells/tdc_delayline.spice | inp inn rng iref tp0..tp15 tn0..tn15 vdd vss |
 | Input buffer | cells/tdc_inbuf.spice | inp inn outp outn vdd vss |
 | STOP tree | cells/tdc_stoptree.spice | inp inn ck0..ck15 vdd vss |
+| Tap route | cells/tdc_taproute.spice | tp0..tp15 tn0..tn15 vss |
 | Sampler | cells/tdc_sampler.spice | inp inn clk q qb vdd vss |
 | Analog top | cells/tdc_analog.spice | start_p start_n stop_p stop_n iref rng t0..t15 vdd vss |
 | Encoder | rtl/tdc_encoder.sv | clk rst_n therm[15:0] code[3:0] |
+
+The tap route holds the estimated wiring from the core's lower edge to the
+samplers, 2 fF a tap side, and is instantiated wherever a bench loads the
+line with samplers. The drawn core is written by `layout/tdc_delayline.py`
+(`make layout`) to `build/gds/tdc_delayline.gds`, with a picture in
+`doc/tdc_delayline_layout.png`. DL, D0 to D15 and D16 sit in one row at a
+5 um pitch, the bias sits at the input end with its mirror and its diode
+units each in a common-centroid row with end dummies, and the taps leave on
+Metal2 at equal length with tp and tn 2.3 um apart.
 
 The top-level pins are described below.
 
@@ -102,22 +114,29 @@ they stand in `signoff/pending`.
 ## 3. Use
 
 The project needs the sign-off command `signoff`, installed on the design
-machines, with ngspice, Icarus Verilog and the IHP SG13G2 kit under
-`$PDK_ROOT`. Python 3 needs numpy, scipy, pytest and matplotlib.
+machines, with ngspice, Icarus Verilog, KLayout, Magic, Netgen and the IHP
+SG13G2 kit under `$PDK_ROOT`. `make setup` installs the Python packages that
+the measurement code, the layout script and the tests import (numpy, scipy,
+pytest, matplotlib and klayout), and the two commands below call it.
 
-Set up and run the whole converter at the typical corner:
+Draw the core and run one fine-range ramp at 250 MS/s at the typical corner
+(about 15 minutes on four cores), printing its figures:
 
-    make rtl && signoff sim signoff/tdc.toml ramp --corner tt
+    make ramp-tt
 
 Run the tests (the measurement package's pytest cases and the encoder's
 Icarus test):
 
     make test
 
-`make signoff` runs `signoff run signoff/tdc.toml`, every check at every
-corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-`signoff/pending` lists every row not yet met and every bench, cell and
-fault not yet built; CI prints it after the verdict.
+`make signoff` draws the core and runs `signoff run` on both configurations,
+`signoff/tdc_delayline.toml` (the drawn core: DRC, LVS, extraction, its
+`dline` bench on the extraction, tap wiring and the own rule measurement)
+alongside `signoff/tdc.toml` (the whole converter with the extracted line,
+every check at every corner). Each run ends with its verdict line, and only
+`SIGNOFF PASS` is signed off. `signoff/pending` lists every row not yet met
+and every bench, cell and fault not yet built, and CI prints it after the
+verdicts.
 
 ## 4. Documents
 
