@@ -487,7 +487,36 @@ predicted (R12). The case is kept as the own rows lsb_fine_slow_hot and
 lsb_ratio_slow_hot of ``signoff/tdc.toml`` (ss_cold with 105 C, at 1.08 V
 and 1.32 V), and the LSB row stands in ``signoff/pending``.
 
-6.3 Cause of the slow-hot miss
+6.3 Whole converter
+-------------------
+
+The whole converter (extracted line, every other block as schematic, the
+encoder in Icarus) ran a fine-range ramp at 250 MS/s in 8 ps steps from
+-500 to 700 ps, then its 20 jumps, at each crossing. The coarse step keeps
+the run short, so the DNL below is quantised to 8 ps and shows only that no
+code is near missing. The following table gives the figures that the ramp
+bench printed.
+
+=============  ======  ============  ========  ==========  ==========  ===========
+Condition      Code    Jump errors   LSB       Edge 1      Edge 15     Worst |DNL|
+               errors                                                  (8 ps step)
+=============  ======  ============  ========  ==========  ==========  ===========
+tt             0       0 of 20       41.1 ps   -144 ps     432 ps      0.17
+ss_cold        0       0 of 20       42.9 ps   -224 ps     376 ps      0.12
+ff_hot         0       0 of 20       37.1 ps   -112 ps     408 ps      0.14
+ss, hot, low   0       0 of 20       48.0 ps   -240 ps     432 ps      0.00
+ss, hot, high  0       0 of 20       45.1 ps   -144 ps     488 ps      0.11
+ff, hot, low   0       0 of 20       38.3 ps   -160 ps     376 ps      0.16
+ff, cold, high 0       0 of 20       36.6 ps   -88 ps      424 ps      0.13
+ss, bcs caps   0       0 of 20       41.1 ps   -224 ps     352 ps      0.17
+ff, wcs caps   0       0 of 20       38.3 ps   -104 ps     432 ps      0.16
+=============  ======  ============  ========  ==========  ==========  ===========
+
+The converter works at every crossing: no missing code, no reversal and no
+jump that reads another code than its dt gives. Only the slow-hot LSB of
+section 6.2 is out of range.
+
+6.4 Cause of the slow-hot miss
 ------------------------------
 
 At ss, 1.08 V and 105 C the fine range runs out of headroom. A transient of

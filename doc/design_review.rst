@@ -125,7 +125,7 @@ the part is not built yet, the row says so and the item stands in
        crossings by 1.1 to 6.0 ps, so 1e-4 stays. The same runs show that
        the 20 ps largest step of the ramp leaves crossings up to 16 ps late
        against a converged run, because the transistor charges lie below
-       the default charge tolerance; the accurate settings cost 2.4 to 2.7
+       the default charge tolerance. The accurate settings cost 2.4 to 2.7
        times the CPU and are not affordable in the ramp.
      - Table of settings against timing error and CPU in the design notes
        (section 2.5); per-check times of the whole ``.ci/run`` in section 4.
@@ -153,9 +153,10 @@ the part is not built yet, the row says so and the item stands in
        45.4 ps at ss, 1.32 V, 105 C, against 45 ps. The fine range runs out
        of headroom there (vbp at 0.12 V, the bias mirror in triode). Not
        mended yet. The ramp span is set from the extracted edges.
-     - Own rows lsb_fine_slow_hot and lsb_ratio_slow_hot on ``dline``,
-       listed in ``signoff/pending`` with three recorded attempts (design
-       notes, section 5).
+     - Own rows lsb_fine_slow_hot (unmet, listed in ``signoff/pending``
+       with three recorded attempts, design notes section 6.4) and
+       lsb_ratio_slow_hot (met, 1.86 and 1.97) on ``dline``; crossings
+       tables in the design notes, section 6.
    * - F1
      - Once the core is drawn, a circuit fault that patches only its
        schematic never reaches the extracted netlist that the rows
