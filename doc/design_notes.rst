@@ -138,7 +138,8 @@ drivers are now multi-finger devices (52 MOSFETs in the tree, 492 in the
 converter). The kit then draws one mismatch for all fingers of a device,
 which a scratch 20-seed run at tt showed as pessimistic: the skew sigma across
 the two halves of the tree (code 7) was 1.0 ps with multi-finger devices
-against 0.65 ps with single fingers. The mismatch benches will judge it.
+against 0.65 ps with single fingers. The mismatch bench of the tree
+holds it within its share (section 7).
 
 2.4 Ramp span
 -------------
@@ -236,7 +237,28 @@ terms, and its LSB reads 2 to 3 % long. The function, DNL and jump rows hold
 with that error. The line's own figures (lsb_fine, lsb_ratio, inl_fine) come
 from the ``dline`` bench, whose ``tran 2p`` makes its largest step 2 ps, so
 they are within 0.33 ps of the converged run. The mismatch benches use a
-2 ps largest step as well. The model's agreement with the transistors needs
+2 ps largest step as well. The aperture part was run with ``mm_sampler``
+(section 7): its run folders of seed 1 at tt, ss_cold and ff_hot, copied,
+with reltol or the largest step changed, one ngspice process a run. The
+table gives the worst change of the 16 aperture times of the nominal pass
+and of the sample's pass against the reltol 1e-4 run with its 2 ps step,
+and the CPU time of one 1.3 ns transient at tt (16 to 18 transients a
+run). The bisection resolves an aperture time to 0.5 ps, so changes below
+about 0.25 ps are within its resolution.
+
+==============================  ==========  ==========  ==========  ===============
+Setting                         tt          ss_cold     ff_hot      CPU (tt)
+==============================  ==========  ==========  ==========  ===============
+reltol 1e-4, 2 ps step          0           0           0           10.6 s
+reltol 3e-4, 2 ps step          0.11 ps     0.00 ps     0.00 ps     10.6 s
+reltol 1e-3, 2 ps step          0.04 ps     0.10 ps     0.03 ps     9.8 s
+reltol 1e-4, 20 ps step         0.67 ps     0.63 ps     0.53 ps     6.4 s
+==============================  ==========  ==========  ==========  ===============
+
+At a 2 ps largest step reltol changes neither the aperture times nor the
+CPU time, because the step holds the error; the ramp's 20 ps step moves
+them by up to 0.67 ps. The mismatch benches therefore keep reltol 1e-4 of
+the configuration with their 2 ps step. The model's agreement with the transistors needs
 absolute edges within 9 ps, so its block runs and its ramp must share one
 step control, chosen from this table.
 
@@ -553,3 +575,134 @@ needs less tap capacitance as well as more headroom: smaller sampler input
 devices or a shorter tap route, with the PMOS units resized, and the core
 redrawn. It is left open, with the rows listed.
 
+
+7. Mismatch
+===========
+
+7.1 Benches
+-----------
+
+Three short block benches give the per-instance figures: ``mm_line`` (each
+tap-to-tap delay of the fine range, D1 to D15), ``mm_tree`` (each leaf's
+arrival after the STOP crossing at the pins, with the START line running so
+that the LSB comes from the same run) and ``mm_sampler`` (each sampler's
+aperture time, the clock crossing at its pin less its tap crossing at the
+flip of the decision, found by bisection on 16 clock sources, each through a
+copy of a tree leaf driver, with the real line in front). Every deck loads
+the line with ``tdc_taproute`` and 16 samplers, as the converter does, and
+simulates the extracted line (capacitance only) like every bench of
+``signoff/tdc.toml``.
+
+Each deck runs the sample's mismatch first, then sets the kit's eight
+mismatch parameters of the low-voltage MOS devices to zero and resets, which
+rebuilds the same circuit with nominal devices, and runs again. The post
+script ``tdcmeas/mismatch.py`` prints each instance's nominal and sample
+value, their difference, the common shift, the worst instance and the
+sigma of the differences about their mean, in ps and in LSB of the same
+run's nominal line. It fails when every instance equals nominal (no draw),
+when a sampler's bracket is wider than 0.5 ps, and on any missing or
+repeated figure. A run without the kit's mismatch libraries stops on the
+missing parameters, so no run without mismatch can pass. The decks use
+``tran 2p`` (a 2 ps largest step, section 2.5).
+
+The decks were also run as command benches that write
+``.include $SIGNOFF_HEADER`` and ``.include $SIGNOFF_NETLIST`` in front of
+the deck body, as the model bench will: ``mm_line`` and ``mm_tree`` at tt,
+two samples, gave the same sigmas to the last digit as the deck benches
+(0.04341 and 0.02747 LSB; 0.01602 and 0.00727 LSB). ``mm_sampler`` was not
+run that way.
+
+7.2 Sigmas at three corners
+---------------------------
+
+Runs: ``signoff sim signoff/tdc.toml mm_line|mm_tree|mm_sampler --corner C
+--samples 3`` at tt, ss_cold and ff_hot on the revision after ba76519 (the
+benches of this section), seeds 1 to 3, extracted line, all other blocks
+schematic. Sigma of the per-instance differences in LSB, samples 1, 2, 3,
+against the allocation of the architecture, section 4 (at the shortest-LSB
+corner; the rows hold it at every corner).
+
+=========  =========  ======================  ======================  ======================
+Corner     LSB        Cell (max 0.065)        Leaf skew (max 0.04)    Aperture (max 0.025)
+=========  =========  ======================  ======================  ======================
+tt         40.62 ps   0.043 / 0.027 / 0.036   0.016 / 0.007 / 0.016   0.047 / 0.038 / 0.062
+ss_cold    42.50 ps   0.113 / 0.086 / 0.116   0.021 / 0.009 / 0.021   0.116 / 0.097 / 0.178
+ff_hot     36.87 ps   0.032 / 0.019 / 0.025   0.015 / 0.008 / 0.016   0.042 / 0.035 / 0.047
+=========  =========  ======================  ======================  ======================
+
+In ps the same figures are 1.1 to 1.8 ps (cell), 0.30 to 0.66 ps (skew) and
+1.6 to 2.5 ps (aperture) at tt, and 3.7 to 4.9, 0.37 to 0.89 and 4.1 to
+7.6 ps at ss_cold. The bias mirror moves the whole line by up to 2.2 ps a
+cell between samples (the common shift), which is gain and not DNL, and is
+left out of the sigmas.
+
+The code-width sigma sqrt(s_cell^2 + 2 s_skew^2 + 2 s_os^2) from the worst
+sample of each bench is 0.10 LSB at tt and 0.08 LSB at ff_hot, within the
+total of 0.10 LSB, but 0.28 LSB at ss_cold. The skew is well inside its
+share, with the tree's multi-finger drivers (section 2.3). The cell share is
+met at tt and ff_hot and missed at ss_cold. The aperture share is missed at
+every corner, by about 2 times at tt and ff_hot and 4 to 7 times at
+ss_cold. Both misses are listed in the pending list with these figures.
+
+7.3 Cause
+---------
+
+Both misses are input offsets divided by the slope of the tap differential
+at its crossing. A nominal fine-range transient of the extracted line put
+that slope at 16.6 mV/ps at tt and 7.2 mV/ps at ss_cold, while the LSB
+grows only from 40.6 to 42.5 ps. At ss_cold the taps swing from 0.46 to
+1.08 V and cross at 0.91 V, and the cell's tail node sits at 0.10 V at the
+crossing (0.14 V at tt): the 1 um input pair carries its current with a
+large gate drive, the tail is in triode and the steering is slow. The same
+offset in mV then costs 2.3 times the time.
+
+The share of each device group was taken on three seeds at tt and ss_cold
+by switching off the mismatch (the kit's ``mm_ok = 0``) of all but one group
+in scratch copies of the extracted netlist (``mm_line``, fine range,
+cell sigma in LSB, root mean square of the seeds):
+
+=====================  =======  =======
+Group with mismatch    tt       ss_cold
+=====================  =======  =======
+Input pairs            0.033    0.096
+Loads                  0.012    0.031
+Tails                  0.004    0.017
+Bias                   0.001    0.001
+=====================  =======  =======
+
+In the sampler at ss_cold (seeds 1 and 3) the input pair alone gives
+0.066 LSB and the latch and precharge devices alone 0.083 to 0.146 LSB,
+because the pair's gain before regeneration is low at the slow corner, so
+even a perfect latch leaves the pair above its share of 0.025 LSB.
+
+7.4 Attempts
+------------
+
+Each attempt was run on scratch copies of the run folders of section 7.2
+(extracted line, the device lines edited; no redrawn layout).
+
+=================================================  ==========================================================
+Attempt                                            Result (extracted line, scratch)
+=================================================  ==========================================================
+1. Cell input pair 2 um (was 1 um)                 Cell sigma 0.018 to 0.035 LSB at ss_cold and 0.013 to
+                                                   0.023 at tt, but the fine LSB rises to 51.1 ps at
+                                                   ss_cold (limit 45 ps) and 44.6 ps at tt.
+2. Cell input pair 1.5 um                          Cell sigma 0.027 to 0.047 LSB at ss_cold, fine LSB
+                                                   48.2 ps at ss_cold, out of range.
+3. Cell input pair 1.5 um and 22 mirror fingers    Cell sigma 0.031 to 0.052 LSB at ss_cold, 0.028 to
+   (22 % more current)                             0.047 at ss, 1.08 V, 105 C; fine LSB 37.4 ps (tt),
+                                                   44.1 ps (ss_cold, 0.9 ps margin) and 49.2 ps at ss,
+                                                   1.08 V, 105 C, worse than the 47.8 ps of section 6.4.
+                                                   Ratio not run.
+4. Sampler latch, precharge and equaliser devices  Aperture sigma at ss_cold 0.093 / 0.077 / 0.133 LSB
+   twice as wide                                   (was 0.116 / 0.097 / 0.178), 0.047 at tt (seed 1).
+=================================================  ==========================================================
+
+A wider input pair meets the cell share but loads every tap, and the LSB at
+the slow corners leaves its range; more current makes up for it at ss_cold
+but not at slow and hot, where the bias already runs out of headroom
+(section 6.4). The cell, the sampler and the slow-hot LSB therefore need one
+mend: more headroom for the cell's tail and a steeper tap crossing (lower
+gate drive in the pair at the same current, loads with less overdrive),
+then the sampler's offset sized against the steeper slope, and the core
+redrawn. That redesign is not done here; the three rows stay listed.

@@ -76,14 +76,20 @@ the part is not built yet, the row says so and the item stands in
      - medium
      - Allocation in LSB at the shortest-LSB corner, total 0.10 LSB, longer
        devices in the tree.
-     - The model bench with sigmas printed in LSB (pending).
+     - Own rows mismatch_cell, mismatch_skew and mismatch_aperture, each
+       share in LSB of the same run at tt, ss_cold and ff_hot with three
+       samples (benches ``mm_line``, ``mm_tree``, ``mm_sampler``). The skew
+       holds its share; the cell misses at ss_cold and the aperture at every
+       corner, both listed (design notes, section 7). The model bench with
+       the whole code-width sigma is pending.
    * - R7
      - Leaves that share a tree driver are correlated, so a model of
        independent leaves underestimates code 7.
      - low
      - The model draws skew per driver at every level of the tree.
-     - Model per-code sigma at codes 3, 7 and 11 against the transistor
-       samples (pending).
+     - ``mm_tree`` draws every tree driver with its own mismatch and prints
+       each leaf's arrival (skew sigma 0.007 to 0.021 LSB). Model per-code
+       sigma at codes 3, 7 and 11 against the transistor samples (pending).
    * - S1
      - A one-way ramp in 2 ps steps passes a converter whose latches fail to
        reset or whose capture takes the previous conversion, because each
