@@ -21,7 +21,7 @@
 .param jhi=530p
 .param tfirst={2*tper}
 .param tswitch={tfirst+(nramp-1)*tper+dthi+tper/2+20p}
-.param tjump={tfirst+(nramp+0.75)*tper}
+.param tjump={tfirst+(nramp+0.75)*tper+(jlo+jhi)/2+25p}
 .param tstop={tfirst+(nramp+njump+3)*tper}
 .csparam tstop={tstop}
 
@@ -48,9 +48,13 @@ VSJC   sjc    0     pulse(0 {vdd} {tfirst+jlo+0.33*(jhi-jlo)} 50p 50p {tper/2-50
 VSJD   sjd    0     pulse(0 {vdd} {tfirst+jlo+0.71*(jhi-jlo)} 50p 50p {tper/2-50p} {tper})
 VSJE   sje    0     pulse(0 {vdd} {tfirst+jlo+0.52*(jhi-jlo)} 50p 50p {tper/2-50p} {tper})
 
-* STOP is held low from the fall of the last ramp pulse until three quarters
-* into the period after the next START, where every jump train is low, so
-* conversion nramp has no STOP. Jump order a b c d a e b c e d.
+* STOP is held low from the fall of the last ramp pulse until tjump, and the
+* trains take turns at tjump and every period after it. That instant lies
+* midway between the end of the latest train's fall (0.96 of the span after
+* jlo, plus half a period and one edge) and the rise of the earliest train in
+* the next period (0.04 of the span after jlo), where every train is low at
+* 250 and 500 MS/s alike, so conversion nramp has no STOP and no switch makes
+* an edge. Jump order a b c d a e b c e d.
 BSTOP  sos    0     v = time < tswitch ? v(srmp) : time < tjump ? 0 :
 + (floor((time-tjump)/tper) - 10*floor((time-tjump)/(10*tper))) == 0 ? v(sja) :
 + (floor((time-tjump)/tper) - 10*floor((time-tjump)/(10*tper))) == 1 ? v(sjb) :

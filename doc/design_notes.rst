@@ -317,6 +317,24 @@ Fix: STOP is held low from the fall of the last ramp pulse to three quarters
 into the following period, so one conversion between the ramp and the jumps
 has no STOP, and the bench checks that it has none.
 
+3.5 Jump trains switched on a falling edge at 500 MS/s
+-----------------------------------------------------
+
+After the ramp span was widened to -330 to 530 ps (section 2.4), the whole
+sign-off run on the commit that added the mismatch benches gave no 500 MS/s
+figures at any corner: every segment stopped on 'two STOP edges near the
+START edge'. Cause: the jump trains took turns at three quarters of a period,
+1.5 ns at 500 MS/s, while the latest train (496 ps after START, 950 ps high,
+50 ps edges) was still falling until 1.546 ns, so switching from a low train
+to it drew a STOP edge 0.5 ns before START. Fix: the trains take turns
+midway between the end of the latest train's fall and the rise of the
+earliest in the next period (0.8125 of a period at 500 MS/s, 0.78 at 250),
+computed in the deck from jlo and jhi; ``tests/test_ramp_deck.py``
+evaluates the deck's own expressions at both rates and fails on the old
+switch instant. A scratch 500 MS/s ramp at tt in 8 ps steps then gave 0 code
+errors and 0 jump errors. The 250 MS/s conversions are unchanged, since
+every train was already low at both switch instants there.
+
 4. Run time (R2)
 ================
 
