@@ -285,7 +285,10 @@ run read the code of the conversion before them, all with dt between 277 and
 433 ps, while the ramp part of the same run was monotonic, as the
 stale-capture case predicts. In the second run, with the jumps spread over
 the whole span (section 3.3), the 4 jumps to dt = 408 ps read 0 or 8, the
-codes of the conversions before them. Cause: the STOP path is about 0.5 ns at ss_cold (input buffer
+codes of the conversions before them. With the extracted line and the
+span of section 2.4 the sign-off run of revision fafa665 gave 8 errors of
+20: the jumps to dt = 496 ps read 0 or 8 (the codes before them) and those
+to dt = 281 ps read 10 for 12. Cause: the STOP path is about 0.5 ns at ss_cold (input buffer
 212 ps, tree 300 ps), and the sampler then needs up to a few hundred ps to
 set its latch, so for dt above about 280 ps the latch changes after the
 encoder's capture edge at T/2 = 1 ns. The plan's capture window assumed the
@@ -318,7 +321,7 @@ into the following period, so one conversion between the ramp and the jumps
 has no STOP, and the bench checks that it has none.
 
 3.5 Jump trains switched on a falling edge at 500 MS/s
------------------------------------------------------
+------------------------------------------------------
 
 After the ramp span was widened to -330 to 530 ps (section 2.4), the whole
 sign-off run on the commit that added the mismatch benches gave no 500 MS/s
@@ -387,6 +390,49 @@ bench code (early-STOP runs also converting the 20 jumps, section 3.4), took
 54.3 minutes for the whole ``.ci/run``, 3252 s of it in the spec check, with
 the same figures as the second.
 
+4.1 Run with the drawn core and the mismatch benches
+----------------------------------------------------
+
+The last whole ``.ci/run`` on a clean clone of revision fafa665 with an
+empty HOME took 77.7 minutes on eight cores (560 minutes of user CPU), above
+the 60 minute target and within the 120 minute limit. ``make signoff`` ran
+``signoff run -j 4 signoff/tdc.toml`` and, alongside it,
+``signoff run -j 2 signoff/tdc_delayline.toml``. Times are wall times of
+each run folder on the shared machine.
+
+===============================================  ======================================
+Check or run                                     Time
+===============================================  ======================================
+set-up, RTL, layout, pytest, encoder test        about 1 min
+tdc: spec, all benches                           4506 s
+ ramp tt / ss_cold / ff_hot, 250 MS/s            2828 / 2573 / 2781 s (from the start)
+ ramp tt, 500 MS/s                               2582 s (from the start)
+ ramp ss_cold / ff_hot, 500 MS/s                 1348 / 1460 s (from 43 min)
+ ramp early STOP, tt / ss_cold                   519 / 421 s
+ dline tt / ss_cold / ff_hot                     182 / 174 / 217 s
+ dline ss, 105 C, 1.08 / 1.32 V                  163 / 173 s
+ mm_line, 9 runs                                 190 s in total
+ mm_tree, 9 runs                                 182 s in total
+ mm_sampler, 9 runs                              1711 s in total, 156 to 222 s each
+tdc: faults (range pin, redraw and dline runs)   141 s
+tdc_delayline: DRC, LVS, extraction              28 s
+tdc_delayline: spec (dline at three corners,     720 s, alongside the above
+ tap wiring, rules)
+tdc_delayline: faults (dropped dummy, LVS)       10 s
+whole ``.ci/run``                                77.7 min
+===============================================  ======================================
+
+The six full ramp runs are about 80 % of the CPU time: the first four ran
+together for 43 to 47 minutes with four ngspice processes each, and the two
+500 MS/s runs at ss_cold and ff_hot followed for 22 to 24 minutes, so the
+critical path is two ramps long. The ramp costs 10.5 to 12.1 s of CPU a
+conversion at 250 MS/s in this run (431 ramp conversions, 20 jumps, 8 warm-up)
+and 8.1 to 10.9 s at 500 MS/s. The cheaper settings of section 2.5 move the
+tap crossings by more than the 0.5 ps allowed, so none was taken, and no row
+or corner was dropped. The mismatch benches added about 35 minutes of CPU and
+ran in the last 14 minutes. The 60 minute target needs the ramp's CPU cut by
+about a quarter at the same accuracy.
+
 5. Drawn core
 =============
 
@@ -451,8 +497,8 @@ twice. The following table gives what it printed
 Net                        Wiring      Of which    Spread over taps
                                        partner
 =========================  ==========  ==========  ==================
-tp, coupling counted twice 2.76 fF     0.32 fF     0.03 fF (tp15)
-tn, coupling counted twice 2.17 fF     0.32 fF     below 0.01 fF
+tp, partner counted twice  2.76 fF     0.32 fF     0.03 fF (tp15)
+tn, partner counted twice  2.17 fF     0.32 fF     below 0.01 fF
 vbp                        54 fF
 vbn                        40 fF
 =========================  ==========  ==========  ==================
@@ -507,19 +553,19 @@ The following table gives the ``dline`` figures of the extracted line at
 every crossing (``signoff sim`` of the scratch configuration, one run a
 condition).
 
-=============  =======  ======  =====  ==========  ============  =======  =========
-Condition      Process  Supply  Temp   Fine LSB    Coarse LSB    Ratio    Settling
-=============  =======  ======  =====  ==========  ============  =======  =========
-tt             tt       1.20 V  27 C   40.62 ps    82.23 ps      2.025    2
-ss_cold        ss       1.08 V  -20 C  42.50 ps    91.15 ps      2.145    2
-ff_hot         ff       1.32 V  105 C  36.87 ps    73.71 ps      1.999    2
-ss, hot, low   ss       1.08 V  105 C  47.80 ps    89.09 ps      1.864    2
-ss, hot, high  ss       1.32 V  105 C  45.36 ps    89.57 ps      1.975    2
-ff, hot, low   ff       1.08 V  105 C  38.43 ps    72.86 ps      1.896    2
-ff, cold, high ff       1.32 V  -20 C  36.08 ps    75.18 ps      2.084    2
-ss, bcs caps   ss       1.08 V  -20 C  41.07 ps    87.63 ps      2.134    2
-ff, wcs caps   ff       1.32 V  105 C  38.23 ps    76.74 ps      2.008    2
-=============  =======  ======  =====  ==========  ============  =======  =========
+==============  =======  ======  =====  ==========  ============  =======  =========
+Condition       Process  Supply  Temp   Fine LSB    Coarse LSB    Ratio    Settling
+==============  =======  ======  =====  ==========  ============  =======  =========
+tt              tt       1.20 V  27 C   40.62 ps    82.23 ps      2.025    2
+ss_cold         ss       1.08 V  -20 C  42.50 ps    91.15 ps      2.145    2
+ff_hot          ff       1.32 V  105 C  36.87 ps    73.71 ps      1.999    2
+ss, hot, low    ss       1.08 V  105 C  47.80 ps    89.09 ps      1.864    2
+ss, hot, high   ss       1.32 V  105 C  45.36 ps    89.57 ps      1.975    2
+ff, hot, low    ff       1.08 V  105 C  38.43 ps    72.86 ps      1.896    2
+ff, cold, high  ff       1.32 V  -20 C  36.08 ps    75.18 ps      2.084    2
+ss, bcs caps    ss       1.08 V  -20 C  41.07 ps    87.63 ps      2.134    2
+ff, wcs caps    ff       1.32 V  105 C  38.23 ps    76.74 ps      2.008    2
+==============  =======  ======  =====  ==========  ============  =======  =========
 
 The ratio holds everywhere. The fine LSB misses 45 ps at ss and 105 C at
 both supply ends, so the longest LSB is at slow and hot as the review
@@ -537,20 +583,20 @@ the run short, so the DNL below is quantised to 8 ps and shows only that no
 code is near missing. The following table gives the figures that the ramp
 bench printed.
 
-=============  ======  ============  ========  ==========  ==========  ===========
-Condition      Code    Jump errors   LSB       Edge 1      Edge 15     Worst |DNL|
-               errors                                                  (8 ps step)
-=============  ======  ============  ========  ==========  ==========  ===========
-tt             0       0 of 20       41.1 ps   -144 ps     432 ps      0.17
-ss_cold        0       0 of 20       42.9 ps   -224 ps     376 ps      0.12
-ff_hot         0       0 of 20       37.1 ps   -112 ps     408 ps      0.14
-ss, hot, low   0       0 of 20       48.0 ps   -240 ps     432 ps      0.00
-ss, hot, high  0       0 of 20       45.1 ps   -144 ps     488 ps      0.11
-ff, hot, low   0       0 of 20       38.3 ps   -160 ps     376 ps      0.16
-ff, cold, high 0       0 of 20       36.6 ps   -88 ps      424 ps      0.13
-ss, bcs caps   0       0 of 20       41.1 ps   -224 ps     352 ps      0.17
-ff, wcs caps   0       0 of 20       38.3 ps   -104 ps     432 ps      0.16
-=============  ======  ============  ========  ==========  ==========  ===========
+==============  ======  ============  ========  ==========  ==========  ===========
+Condition       Code    Jump errors   LSB       Edge 1      Edge 15     Worst \|DNL\|
+                errors                                                  (8 ps step)
+==============  ======  ============  ========  ==========  ==========  ===========
+tt              0       0 of 20       41.1 ps   -144 ps     432 ps      0.17
+ss_cold         0       0 of 20       42.9 ps   -224 ps     376 ps      0.12
+ff_hot          0       0 of 20       37.1 ps   -112 ps     408 ps      0.14
+ss, hot, low    0       0 of 20       48.0 ps   -240 ps     432 ps      0.00
+ss, hot, high   0       0 of 20       45.1 ps   -144 ps     488 ps      0.11
+ff, hot, low    0       0 of 20       38.3 ps   -160 ps     376 ps      0.16
+ff, cold, high  0       0 of 20       36.6 ps   -88 ps      424 ps      0.13
+ss, bcs caps    0       0 of 20       41.1 ps   -224 ps     352 ps      0.17
+ff, wcs caps    0       0 of 20       38.3 ps   -104 ps     432 ps      0.16
+==============  ======  ============  ========  ==========  ==========  ===========
 
 The converter works at every crossing: no missing code, no reversal and no
 jump that reads another code than its dt gives. Only the slow-hot LSB of

@@ -77,39 +77,56 @@ above the last it is 15, and any pattern with tap 0 unset reads 0.
 
 ## 2. Results
 
-Every figure below is from the schematic: the transistor netlists of all
-blocks with estimated wire loads, simulated in ngspice with the encoder
-co-simulated in Icarus. Each was taken by the whole sign-off run
-(`signoff run signoff/tdc.toml`, signoff 1.6c) that `.ci/run` made on a clean
-clone of this revision, in the bench named in the second column; the same
-run leaves the full table in `build/signoff/tdc/spec/table.md`. The ramp is fine range at 250 MS/s unless
+The delay line with its bias is drawn (`layout/tdc_delayline.py`) and every
+converter figure below simulates its extraction, capacitance only, with the
+other blocks (input buffers, tap route estimate, STOP tree, samplers) as
+transistor schematics with estimated wire loads, in ngspice with the encoder
+co-simulated in Icarus. The sign-off command labels such rows 'on the
+schematic', because not every block is extracted. Each figure was taken by
+the whole sign-off run that `.ci/run` made on a clean clone of revision
+fafa665 (`make signoff`, signoff 1.6c), in the bench named in the second
+column; the same run leaves the full table in
+`build/signoff/tdc/spec/table.md`. The ramp is fine range at 250 MS/s unless
 the row says otherwise.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | Missing codes and reversals | ramp | 0 | 0 | 0 | 0 |
-| Worst \|DNL\| | ramp | 0.5 LSB | 0.036 | 0.035 | 0.063 |
-| Worst \|INL\| of the code edges | ramp | | 0.061 | 0.038 | 0.063 |
-| LSB from the code edges | ramp | | 35.3 ps | 37.3 ps | 32.0 ps |
-| Offset t0 | ramp | | -188 ps | -270 ps | -149 ps |
-| Supply power | ramp | 8 mW at tt | 4.39 mW | 3.21 mW | 5.53 mW |
+| Worst \|DNL\| | ramp | 0.5 LSB | 0.028 | 0.060 | 0.031 |
+| Worst \|INL\| of the code edges | ramp | | 0.077 | 0.054 | 0.039 |
+| LSB from the code edges | ramp | | 40.9 ps | 42.6 ps | 37.1 ps |
+| Offset t0 | ramp | | -182 ps | -264 ps | -146 ps |
+| Supply power | ramp | 8 mW at tt | 4.40 mW | 3.21 mW | 5.54 mW |
 | Jump codes that differ from the ramp | ramp | 0 | 0 | 0 | 0 |
 | Missing codes and reversals, 500 MS/s (stretch) | ramp | 0 | 0 | no figure | 0 |
-| Jump codes that differ, 500 MS/s (stretch) | ramp | 0 | 0 | 4 | 0 |
+| Jump codes that differ, 500 MS/s (stretch) | ramp | 0 | 0 | 8 | 0 |
 | Nonzero codes, STOP 1.7 to 0.9 ns early, coarse | ramp | 0 | 0 | 0 | not run |
-| Fine LSB, tap-to-tap | dline | 20 to 45 ps | 35.1 ps | 37.1 ps | 31.9 ps |
-| Coarse LSB, tap-to-tap | dline | | 68.7 ps | 76.3 ps | 61.5 ps |
-| Coarse-to-fine ratio | dline | 1.8 to 2.2 | 1.96 | 2.06 | 1.93 |
-| Worst \|INL\| of the tap delays (stretch) | dline | 0.3 LSB | 0.015 | 0.035 | 0.009 |
+| Fine LSB, tap-to-tap | dline | 20 to 45 ps | 40.6 ps | 42.5 ps | 36.9 ps |
+| Coarse LSB, tap-to-tap | dline | | 82.2 ps | 91.2 ps | 73.7 ps |
+| Coarse-to-fine ratio | dline | 1.8 to 2.2 | 2.02 | 2.14 | 2.00 |
+| Worst \|INL\| of the tap delays (stretch) | dline | 0.3 LSB | 0.012 | 0.038 | 0.007 |
 | Conversions to settle after a range step | dline | 10 | 2 | 2 | 2 |
+| Cell delay mismatch sigma, worst of 3 samples (own) | mm_line | 0.065 LSB | 0.043 | **0.116** | 0.032 |
+| STOP leaf skew sigma, worst of 3 samples (own) | mm_tree | 0.04 LSB | 0.016 | 0.021 | 0.016 |
+| Sampler aperture sigma, worst of 3 samples (own) | mm_sampler | 0.025 LSB | **0.062** | **0.178** | **0.047** |
+
+At ss and 105 C the extracted line gives a fine LSB of 47.8 ps at 1.08 V and
+45.4 ps at 1.32 V, above the 45 ps limit (own row lsb_fine_slow_hot), with a
+ratio of 1.86 and 1.97. That row and the two mismatch rows in bold are
+unmet and listed in `signoff/pending`; the design notes (sections 6.4 and 7)
+give their cause, one shared lack of headroom in the delay cell at the slow
+corner, and the attempts made. The drawn core's own run
+(`signoff/tdc_delayline.toml`) passes DRC, LVS, the tap wiring and rule
+rows and lsb_fine on the extraction at all three corners (40.6, 42.5 and
+36.9 ps, the same extraction as above) with SIGNOFF PASS.
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot
-(1.32 V, 105 C). At ss_cold and 500 MS/s a code near the top of the capture
-window (dt = 408 ps) is captured before the sampler has decided, so those two
-stretch rows are unmet (design notes, section 3.2). The whole sign-off run
-takes about 55 minutes on eight cores. The real-number model, the encoder's
-own bench and flow, the drawn core and the planted faults are not built yet;
-they stand in `signoff/pending`.
+(1.32 V, 105 C). At ss_cold and 500 MS/s 8 of the 20 jumps (dt = 281 and 496 ps) are
+captured before the samplers have decided, so those two stretch rows are
+unmet (design notes, section 3.2). The whole `.ci/run` took 77.7 minutes on eight cores, above
+the 60 minute target; design notes, section 4, give the cost of each part.
+The real-number model, the encoder's own bench and flow, two planted faults
+and the datasheet are not built yet; they stand in `signoff/pending`.
 
 ## 3. Use
 
