@@ -664,8 +664,9 @@ script ``tdcmeas/mismatch.py`` prints each instance's nominal and sample
 value, their difference, the common shift, the worst instance and the
 sigma of the differences about their mean, in ps and in LSB of the same
 run's nominal line. It fails when every instance equals nominal (no draw),
-when a sampler's bracket is wider than 0.5 ps, and on any missing or
-repeated figure. A run without the kit's mismatch libraries stops on the
+when a sampler's bracket is wider than 0.5 ps, when a tree leaf rises
+before tap 15 has crossed (the samplers would then load a running line), and
+on any missing or repeated figure. A run without the kit's mismatch libraries stops on the
 missing parameters, so no run without mismatch can pass. The decks use
 ``tran 2p`` (a 2 ps largest step, section 2.5).
 
@@ -680,9 +681,9 @@ run that way.
 ---------------------------
 
 Runs: ``signoff sim signoff/tdc.toml mm_line|mm_tree|mm_sampler --corner C
---samples 3`` at tt, ss_cold and ff_hot on the revision after ba76519 (the
-benches of this section), seeds 1 to 3, extracted line, all other blocks
-schematic. Sigma of the per-instance differences in LSB, samples 1, 2, 3,
+--samples 3`` at tt, ss_cold and ff_hot on revision 9379c57, seeds 1 to 3,
+extracted line, all other blocks schematic; the sign-off run of revision
+fafa665 (section 4.1) gave every value again to the last digit. Sigma of the per-instance differences in LSB, samples 1, 2, 3,
 against the allocation of the architecture, section 4 (at the shortest-LSB
 corner; the rows hold it at every corner).
 

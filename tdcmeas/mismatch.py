@@ -113,7 +113,13 @@ def tree(values, seen):
     arrival = {}
     for tag in TAGS:
         stop = pick(values, seen, [f"stop_{tag}"])[0]
-        arrival[tag] = pick(values, seen, [f"leaf{k}_{tag}" for k in range(TAPS)]) - stop
+        leaves = pick(values, seen, [f"leaf{k}_{tag}" for k in range(TAPS)])
+        # The deck places STOP so that the samplers fire after the whole
+        # line has crossed; otherwise their kickback reaches the LSB.
+        last_tap = pick(values, seen, [f"tap{TAPS - 1}_{tag}"])[0]
+        if np.min(leaves) <= last_tap:
+            raise MismatchError(f"a {tag} leaf rises before tap {TAPS - 1} crosses")
+        arrival[tag] = leaves - stop
         if np.any(arrival[tag] <= 0):
             raise MismatchError(f"a {tag} leaf rises before STOP")
     drawn = bool(np.any(arrival["mm"] != arrival["nom"]))

@@ -200,3 +200,13 @@ def test_reversed_taps_fail(tmp_path):
 def test_unknown_kind_fails(tmp_path):
     with pytest.raises(mismatch.MismatchError, match="unknown"):
         mismatch.main("stoptree", tmp_path)
+
+
+def test_tree_leaf_before_last_tap_fails(tmp_path):
+    """A STOP so early that a sampler fires while the line is still running."""
+    text = tree_log(np.zeros(TAPS)).replace("leaf0_mm            =  1.040000e-09",
+                                            "leaf0_mm            =  9.700000e-10")
+    assert "9.700000e-10" in text
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(mismatch.MismatchError, match="before tap 15"):
+        mismatch.main("tree", tmp_path)
