@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/tdc.toml
 
-.PHONY: all setup rtl layout test pytest encoder-test signoff ramp-tt clean
+.PHONY: all setup rtl layout test pytest encoder-test flow signoff ramp-tt clean
 
 all: rtl
 
@@ -28,6 +28,10 @@ build/gds/tdc_delayline.gds: layout/tdc_delayline.py
 
 doc/tdc_delayline_layout.png: layout/tdc_delayline.py
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $< -rd png=$@
+
+# encoder through the stock OpenROAD flow, timed at both corners
+flow:
+	bash flow/flow.sh
 
 # Python packages that the measurement code, the layout script and the tests
 # import

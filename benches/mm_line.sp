@@ -7,12 +7,17 @@
 * sets of taps come from one run and one operating point each.
 
 .param iref=20u
+.param rngv=0
+
+* transient length; the coarse range needs about 2 ns
+.param tlen=1.15n
+.csparam tlen={tlen}
 
 * supply and reference
 VDD    vsrc   0     {vdd}
 RVDD   vsrc   vdd   0.5
 IREF   vdd    iref  {iref}
-VRNG   rngs   0     0
+VRNG   rngs   0     {rngv*vdd}
 RRNG   rngs   rng   200
 
 * START through the input buffer, 200 ohm and 50 ps edges
@@ -51,7 +56,7 @@ XS13   tp13 tn13 0 q13 qb13 vdd 0 tdc_sampler
 XS14   tp14 tn14 0 q14 qb14 vdd 0 tdc_sampler
 XS15   tp15 tn15 0 q15 qb15 vdd 0 tdc_sampler
 
-.save v(dp) v(dn)
+.save v(stp) v(stn) v(dp) v(dn)
 + v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15)
 + v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15)
 
@@ -61,7 +66,8 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * Sample with mismatch
 * ----------------------------------------------------------------------------
-tran 2p 1.15n
+tran 2p $&tlen
+meas tran start_mm when v(stp)=v(stn)   cross=1
 meas tran input_mm when v(dp)=v(dn)     cross=1
 meas tran tap0_mm  when v(tp0)=v(tn0)   cross=1
 meas tran tap1_mm  when v(tp1)=v(tn1)   cross=1
@@ -92,7 +98,8 @@ alterparam sg13g2_lv_pmos_factuo_mm=0
 alterparam sg13g2_lv_pmos_dw_mm=0
 alterparam sg13g2_lv_pmos_dl_mm=0
 reset
-tran 2p 1.15n
+tran 2p $&tlen
+meas tran start_nom when v(stp)=v(stn)   cross=1
 meas tran input_nom when v(dp)=v(dn)     cross=1
 meas tran tap0_nom  when v(tp0)=v(tn0)   cross=1
 meas tran tap1_nom  when v(tp1)=v(tn1)   cross=1

@@ -99,7 +99,8 @@ XWB13  tb13 0 cparasitic c=5f
 XWB14  tb14 0 cparasitic c=5f
 XWB15  tb15 0 cparasitic c=5f
 
-.save v(vsrc) v(opp) v(opn) v(tp0) v(tn0) v(tp15) v(tn15)
+.save v(vsrc) v(stp) v(stn) v(opp) v(opn) v(kp) v(kn) v(tp0) v(tn0) v(tp15) v(tn15)
++ v(xtree.branch0) v(xtree.branch1) v(xtree.group0) v(xtree.group1) v(xtree.group2) v(xtree.group3)
 + v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(ck8) v(ck9) v(ck10) v(ck11) v(ck12) v(ck13) v(ck14) v(ck15)
 
 .control
@@ -114,6 +115,14 @@ let half = supply/2
 meas tran tap0_mm   when v(tp0)=v(tn0)   cross=1
 meas tran tap15_mm  when v(tp15)=v(tn15) cross=1
 meas tran stop_mm   when v(opp)=v(opn)   cross=1
+meas tran start_mm    when v(stp)=v(stn)   cross=1
+meas tran input_mm    when v(kp)=v(kn)     cross=1
+meas tran branch0_mm when v(xtree.branch0)=$&half rise=1
+meas tran branch1_mm when v(xtree.branch1)=$&half rise=1
+meas tran group0_mm  when v(xtree.group0)=$&half  fall=1
+meas tran group1_mm  when v(xtree.group1)=$&half  fall=1
+meas tran group2_mm  when v(xtree.group2)=$&half  fall=1
+meas tran group3_mm  when v(xtree.group3)=$&half  fall=1
 meas tran leaf0_mm  when v(ck0)=$&half  rise=1
 meas tran leaf1_mm  when v(ck1)=$&half  rise=1
 meas tran leaf2_mm  when v(ck2)=$&half  rise=1
@@ -149,6 +158,14 @@ let half = supply/2
 meas tran tap0_nom   when v(tp0)=v(tn0)   cross=1
 meas tran tap15_nom  when v(tp15)=v(tn15) cross=1
 meas tran stop_nom   when v(opp)=v(opn)   cross=1
+meas tran start_nom   when v(stp)=v(stn)   cross=1
+meas tran input_nom   when v(kp)=v(kn)     cross=1
+meas tran branch0_nom when v(xtree.branch0)=$&half rise=1
+meas tran branch1_nom when v(xtree.branch1)=$&half rise=1
+meas tran group0_nom  when v(xtree.group0)=$&half  fall=1
+meas tran group1_nom  when v(xtree.group1)=$&half  fall=1
+meas tran group2_nom  when v(xtree.group2)=$&half  fall=1
+meas tran group3_nom  when v(xtree.group3)=$&half  fall=1
 meas tran leaf0_nom  when v(ck0)=$&half  rise=1
 meas tran leaf1_nom  when v(ck1)=$&half  rise=1
 meas tran leaf2_nom  when v(ck2)=$&half  rise=1

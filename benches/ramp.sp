@@ -25,6 +25,12 @@
 .param tstop={tfirst+(nramp+njump+3)*tper}
 .csparam tstop={tstop}
 
+* Largest time step. At 20 ps the code edges keep their spacing to about
+* 1.5 ps but come up to 16 ps late, because the device charges lie below
+* the charge tolerance. The model's agreement is taken at 2 ps.
+.param tmax=20p
+.csparam tmax={tmax}
+
 * supply and reference
 VDD    vsrc   0     {vdd}
 RVDD   vsrc   vdd   0.5
@@ -102,7 +108,7 @@ AENCO  [code3_d code2_d code1_d code0_d] [code3 code2 code1 code0] encoder_dac
 .control
 set filetype=binary
 save v(sas) v(sos) v(code0) v(code1) v(code2) v(code3) i(vdd)
-tran 20p $&tstop
+tran $&tmax $&tstop
 write ramp.raw v(sas) v(sos) v(code0) v(code1) v(code2) v(code3)
 quit
 .endc

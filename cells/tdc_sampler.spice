@@ -16,13 +16,17 @@ XMIN   drain_n  inn      tail     vss  sg13_lv_nmos w=0.8u l=0.25u   $ matches X
 * because the short device has the higher threshold, and its offset is lower.
 
 * regeneration
-XMRP   set_n    reset_n  drain_p  vss  sg13_lv_nmos w=0.5u l=0.13u   $ regeneration gain
-XMRN   reset_n  set_n    drain_n  vss  sg13_lv_nmos w=0.5u l=0.13u   $ matches XMRP
-XMUP   set_n    reset_n  vdd      vdd  sg13_lv_pmos w=0.3u l=0.13u   $ small, output node capacitance
-XMUN   reset_n  set_n    vdd      vdd  sg13_lv_pmos w=0.3u l=0.13u   $ matches XMUP
+XMRP   set_n    reset_n  drain_p  vss  sg13_lv_nmos w=1u l=0.26u     $ four times the area of 0.5/0.13, halves the threshold spread
+XMRN   reset_n  set_n    drain_n  vss  sg13_lv_nmos w=1u l=0.26u     $ matches XMRP
+XMUP   set_n    reset_n  vdd      vdd  sg13_lv_pmos w=0.6u l=0.26u   $ four times the area of 0.3/0.13, as XMRP
+XMUN   reset_n  set_n    vdd      vdd  sg13_lv_pmos w=0.6u l=0.26u   $ matches XMUP
+
+* At the slow corner the pair has little gain before regeneration starts, so
+* the threshold mismatch of the latch devices reaches the input almost
+* undivided. At 0.5/0.13 and 0.3/0.13 it set most of the aperture spread.
 
 * precharge
-XMPP   set_n    clk      vdd      vdd  sg13_lv_pmos w=0.2u l=0.13u   $ precharge within 0.35 ns at ss
+XMPP   set_n    clk      vdd      vdd  sg13_lv_pmos w=0.2u l=0.13u   $ least size, keeps the clk load low
 XMPN   reset_n  clk      vdd      vdd  sg13_lv_pmos w=0.2u l=0.13u   $ matches XMPP
 
 * The pair drains are equalized rather than pulled to vdd. They settle

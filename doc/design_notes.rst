@@ -771,3 +771,186 @@ mend: more headroom for the cell's tail and a steeper tap crossing (lower
 gate drive in the pair at the same current, loads with less overdrive),
 then the sampler's offset sized against the steeper slope, and the core
 redrawn. That redesign is not done here; the three rows stay listed.
+
+7.5 Sampler latch devices and the model's DNL
+---------------------------------------------
+
+The model bench (section 8) puts the block sigmas together. With the
+samplers of section 7.4 before attempt 4, ``signoff sim signoff/tdc.toml
+model --corner ss_cold --samples 3`` gave dnl_3sigma of 0.516 to 0.865 LSB,
+so sample 3 missed the specification's 0.7 LSB at ss_cold, while tt gave
+0.216 and 0.272 (two samples). The aperture share was the largest term.
+Because the sampler stays a schematic, its latch could be resized without
+redrawing the core. The regenerating pair (XMRP, XMRN) went from
+0.5/0.13 um to 1/0.26 um and the cross-coupled PMOS (XMUP, XMUN) from
+0.3/0.13 um to 0.6/0.26 um, four times the area each, which halves their
+threshold spread, while the input pair and so the tap load are unchanged.
+The same model runs, in a scratch copy of the project with only the sampler
+changed, gave the following figures (three samples each).
+
+=========  ==========================  ==========================
+Corner     Aperture sigma (LSB)        dnl_3sigma (LSB, max 0.7)
+=========  ==========================  ==========================
+tt         0.040 to 0.050 (was 0.038   0.236 to 0.285
+           to 0.062)
+ss_cold    0.072 to 0.109 (was 0.097   0.427 to 0.608
+           to 0.178)
+ff_hot     0.038 to 0.042 (was 0.035   0.261 to 0.271
+           to 0.047)
+=========  ==========================  ==========================
+
+The mismatch-related undecided bisection runs at ss_cold fell from 94 to
+103 a sample to 37 to 52, so the longer latch devices do not slow the
+decision where the tap slews. A short fine-range ramp at ss_cold and
+250 MS/s (20 ps steps, 20 jumps) with the new sampler gave 0 code errors and
+0 jump errors. This is the fifth attempt on the mismatch rows and the second
+on the sampler. The model's DNL is met at every corner with it, and the
+aperture share of the own row (0.025 LSB) is still missed at every corner,
+so that row stays listed.
+
+
+8. Real-number model
+====================
+
+8.1 Model and its parameters
+----------------------------
+
+``model/tdc_model.sv`` reduces the analog top to times in ps: the START
+insertion S (START pin crossing to the line input crossing), the cell
+delays d[r][j] of both ranges, the STOP insertion P (STOP pin crossing to
+the tree input crossing), the leaf arrivals L[k] (tree input to the rising
+clock of sampler k) and the aperture times a[k] (clock crossing less tap
+crossing at an even decision). Bit k flips at dt = S + D[r][k] + a[k] - P -
+L[k], with D the cumulative delay. The model keeps the last START edges of
+both polarities, so an early STOP that finds a falling edge in the line
+reads 0 at tap 0, and it drives the encoder RTL itself.
+
+The model and agree benches (``tdcmeas/modelbench.py``) run the three
+mismatch decks of section 7 and the line deck once more in the coarse range
+(``rngv = 1``, a 2 ns transient) through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, four ngspice processes side by side. The line deck
+gives S from its START pin and line input crossings, the tree deck gives P
+from the STOP pin and tree input crossings and L from the leaves, each
+input buffer with its real load (R10). The sampler deck gives a[k] with the
+real line in front and a leaf driver copy behind each clock. The
+parameter file, ``tdc_model.params`` in the run folder, holds the nominal
+times of the corner, so the systematic DNL of the blocks is kept (S2).
+
+8.2 Model bench
+---------------
+
+The sample's mismatch runs give the sigmas: the cell delay sigma over D1 to
+D15, the aperture sigma over the 16 samplers, and the tree's skew by level
+(R7) from the added delay of each branch driver (2), group driver (4) and
+leaf driver (16) against its parent, each as the sample standard deviation
+of its differences to nominal. The branch level has one degree of freedom
+in a sample, so its sigma is the roughest. The Monte Carlo
+(``benches/tb_model_mc.sv``, 2000 trials, seed 7321) draws each cell delay,
+each aperture time and each driver from its own normal distribution around
+the model's nominal times, so leaves under one driver move together, and
+reads the code edges from the model. It prints the mean and sigma of the
+DNL of codes 1 to 14 against the trial's own LSB, and dnl_3sigma as the
+worst code of \|mean\| + 3 sigma. The bench also prints the sigma at codes
+3, 7 and 11, which sit across a group, a branch and a group boundary, and
+beside them the change of the same code widths in the transistor sample
+(from the block differences), so that the model's sigma can be held
+against the spread of those codes over the samples. The mismatch rows of
+section 7 take their figures from the same bench, so the three mismatch
+decks run once a sample.
+
+The planted fault of the STOP tree (one group driver's NMOS at 2 um for
+8 um) moved leaves 4 to 7 late and gave dnl_3sigma of 2.04 and 2.08 LSB at
+tt (two samples, scratch copy of the project with the patch applied), far
+above 0.7 LSB (F5).
+
+8.3 Agree bench
+---------------
+
+The agree bench runs the same decks with nominal devices at tt (the
+mismatch pass taken out), sets the model from them and compares the
+model's code edges with those of a whole-converter ramp over the span of the
+ramp bench in 4 ps steps. The ramp keeps a 2 ps largest time step
+(``tmax = 2p``), because at the ramp bench's 20 ps step tap 15 comes up to
+16 ps late (section 2.5), more than half the 0.25 LSB limit. The model's
+own ramp runs through the same encoder in 0.2 ps steps, and both sets of
+edges go through the same analysis (``tdcmeas.transfer``). The first run,
+``signoff sim signoff/tdc.toml agree --corner tt`` with the samplers before
+section 7.5, gave the following figures.
+
+==================================  ==============
+Figure                              Value
+==================================  ==============
+START insertion S                   120.9 ps
+STOP insertion P                    138.5 ps
+LSB, model and ramp                 40.57 ps
+Offset error (mean edge error)      -6.3 ps, -0.155 LSB
+Worst edge error                    -0.205 LSB (edge 14)
+Edge error less the offset          0.049 LSB
+==================================  ==============
+
+Every model edge is early, by 4.3 to 8.3 ps. The spread about the mean is
+within the 4 ps quantisation of the ramp, so the error is an offset. Its
+likely cause is the load that fired samplers put on the line: in the
+converter all samplers fire at once, and the samplers below the START front
+fire while their taps are still slewing, which slows the cells after them,
+while the model's tap times come from the line with every sampler in
+precharge. The limit is met with a margin of 0.045 LSB. The same run with
+the enlarged latch devices of section 7.5 moved every edge about 11 ps
+earlier in model and transistors alike and gave an offset error of -5.9 ps
+(-0.145 LSB) and a worst edge error of 0.195 LSB.
+
+
+9. Encoder bench and flow
+=========================
+
+9.1 Self-checking bench and reset test
+--------------------------------------
+
+``benches/tb_encoder.sv`` drives the model and the encoder RTL with START
+and CLK at 250 MHz and one STOP a conversion, and works out each expected
+code from the model's own edges (``code_edge``): bit k is the level of the
+START clock at dt - e[k] in the range of that conversion, and a reference
+decode written in the bench (majority of each bit with its neighbours, tap 0
+uncorrected, first zero) gives the code, read at the fixed latency a quarter
+period after rising edge n + 2. The cases are a ramp in 1 ps steps in both
+ranges, jumps both ways, a single bubble at every position 1 to 15 in both
+ranges (each made by moving one aperture time of the model so that bit k
+flips 0.4 LSB after bit k + 1), bubbles at tap 0, early STOPs from -1.7 to
+-0.9 ns (t0 = 0 with ones above), a range change within a ramp, and reset
+asserted mid-run for several cycles and for pulses between clock edges. Points
+closer than 0.5 ps to a model edge are skipped and counted. The model's
+parameter file of this bench holds fixed times of typical size with a
+per-tap spread, because no corner bears on the logic.
+
+``benches/tb_encoder_reset.sv`` starts with every input unknown and the
+clock running, asserts reset and counts unknown code bits at every clock
+edge from then on. A run of ``bash benches/encoder.sh`` on the work tree
+gave 0 failures of 2661 checks (35 points skipped) and 0 unknown bits in
+234 checks, in about 1.2 s. With the planted fault
+(``tests/faults/majority_window_shifted.patch``, the upper neighbour of the
+majority taken one bit too high) the bench counted 32 failures, all in the
+single-bubble cases. Scratch copies with other slips were also caught: a
+read one cycle early or late (251 and 253 failures), a constant 1 above
+bit 15 (160), a decode mask error (138), and a missing asynchronous reset on
+any register (1 to 2 failures, and 4 to 12 unknown bits in the reset test).
+
+9.2 OpenROAD flow
+-----------------
+
+``flow/flow.sh`` runs the stock flow on ``tdc_encoder`` (``flow/config.mk``,
+CORNERS = slow fast, 4 ns clock, fixed seed, two cores) to the finished
+design, then loads it once per corner in OpenROAD with the flow's SPEF and a
+5 % derate (``flow/timing.tcl``). The SDC (``flow/constraint.sdc``) gives
+therm an input delay of 1.5 ns (max) and -1.5 ns (min) against the rising
+edge, so setup is checked at the falling capture edge, code an output delay
+of 1.0 ns (max) and 0 ns (min), and rst_n the release budget of code, so
+recovery and removal are checked. At 500 MHz the thermometer inputs are left
+out, because the latches settle after the falling edge at 1 ns (section
+3.2), and the figure covers the register and output paths. Two runs from
+scratch on the work tree gave the same layout and figures: 176 cells (36
+registers), 0 routing violations, setup slack 0.546 ns (slow) and 0.529 ns
+(fast), hold slack 0.250 ns (slow) and 0.203 ns (fast), and 0.172 ns of
+setup slack at 500 MHz (the code output path at the slow corner), in about
+75 s. The platform's slow and fast Liberty are at 1.08 V, 125 C and 1.32 V,
+-40 C, wider than the specification's corners, and are the only views of
+these cells on this machine.

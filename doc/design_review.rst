@@ -49,9 +49,11 @@ the part is not built yet, the row says so and the item stands in
      - Capture on the falling edge, re-register on the rising edge with no
        logic between, then majority and first-zero decode over a whole
        cycle.
-     - Encoder latency checked in Icarus (``make encoder-test``). The flow
-       rows flow_setup_slack and flow_hold_slack are pending with the flow
-       script.
+     - Encoder latency checked in Icarus (``make encoder-test``) and in the
+       ``encoder`` bench. The ``flow`` bench runs the stock OpenROAD flow at
+       250 MHz and OpenSTA at slow and fast with a 5 % derate (rows
+       flow_setup_slack and flow_hold_slack) and prints the 500 MHz setup
+       slack (own stretch row flow_setup_500).
    * - R4
      - With a 50 % START, an early STOP finds the previous falling edge in
        the line, and a count of ones reads up to code 10 instead of 0.
@@ -80,16 +82,20 @@ the part is not built yet, the row says so and the item stands in
        share in LSB of the same run at tt, ss_cold and ff_hot with three
        samples (benches ``mm_line``, ``mm_tree``, ``mm_sampler``). The skew
        holds its share; the cell misses at ss_cold and the aperture at every
-       corner, both listed (design notes, section 7). The model bench with
-       the whole code-width sigma is pending.
+       corner, both listed (design notes, section 7). The model bench puts
+       the sigmas together, and its row dnl_3sigma_model is met at every
+       corner once the sampler's latch devices were enlarged (design notes,
+       section 7.5).
    * - R7
      - Leaves that share a tree driver are correlated, so a model of
        independent leaves underestimates code 7.
      - low
      - The model draws skew per driver at every level of the tree.
-     - ``mm_tree`` draws every tree driver with its own mismatch and prints
-       each leaf's arrival (skew sigma 0.007 to 0.021 LSB). Model per-code
-       sigma at codes 3, 7 and 11 against the transistor samples (pending).
+     - The model bench takes the sigma of each tree level from the added
+       delay of every branch, group and leaf driver in the tree deck, draws
+       one shift per driver in each trial, and prints the model's sigma at
+       codes 3, 7 and 11 beside the change of those code widths in each
+       transistor sample (design notes, section 8.2).
    * - S1
      - A one-way ramp in 2 ps steps passes a converter whose latches fail to
        reset or whose capture takes the previous conversion, because each
@@ -110,10 +116,13 @@ the part is not built yet, the row says so and the item stands in
        systematic 0.45 LSB code plus 0.09 LSB of random sigma reads about
        0.27 LSB in the model where the truth is 0.72.
      - medium
-     - The model bench will take per-tap delays and skews from mismatch-free
-       block runs at each corner as its means, and its sigmas from the
-       differences between the mismatch and nominal runs.
-     - Model bench (pending, with this rule in its entry).
+     - The model bench takes per-tap delays, leaf arrivals and aperture
+       times from mismatch-free block runs at each corner as its means, and
+       its sigmas from the differences between the mismatch and nominal
+       runs.
+     - Model bench: the model's parameter file holds the nominal times of
+       the corner, and the Monte Carlo prints each code's mean DNL beside
+       its sigma (design notes, section 8.2).
    * - R8
      - At 500 MS/s and ss_cold a STOP beyond full scale reaches the
        samplers about 0.5 ns late, and the latches settle after the capture
@@ -142,7 +151,10 @@ the part is not built yet, the row says so and the item stands in
      - medium
      - The model's block benches give the START and STOP insertion delays
        with their real loads.
-     - Not built yet: the agree bench, with the model (``signoff/pending``).
+     - The agree bench takes S from the line deck (START buffer into the
+       line) and P from the tree deck (STOP buffer into the tree and its
+       dummy), and prints each edge error and the offset error on its own
+       (design notes, section 8.3).
    * - R11
      - On a fresh machine ``make test`` fails for want of pytest and scipy,
        and the README's run command runs every ramp variant.
@@ -202,4 +214,6 @@ the part is not built yet, the row says so and the item stands in
      - medium
      - The slipped-driver fault goes in the STOP tree, which stays
        schematic.
-     - Not built yet: comes with the model bench (``signoff/pending``).
+     - Fault ``tests/faults/driver_slip.patch`` (group 1 NMOS at 2 um) on
+       spec:dnl_3sigma_model at every corner; 2.04 and 2.08 LSB at tt in a
+       scratch run (design notes, section 8.2).

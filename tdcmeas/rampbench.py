@@ -81,14 +81,23 @@ def deck(root, body, header, netlist, overrides, vvp):
     return "\n".join(lines) + "\n.end\n"
 
 
-def main(path):
+class SegmentError(RuntimeError):
+    pass
+
+
+def simulate(path, work, extra=None):
+    """Runs the deck in segments under the sign-off conditions, with extra
+    parameters laid over them, and joins the conversions. Returns dt and
+    codes (the ramp, then the jumps), the ramp and jump counts, the period and
+    the segments' mean power weighted by their ramp length."""
     root = Path.cwd()
     text = Path(path).read_text()
     values, given = settings(text)
+    given |= extra or {}
+    values |= given
     dtlo, dthi, step = (number(values[name]) for name in ("dtlo", "dthi", "step"))
     jumps = int(number(values["njump"]))
     count = int(round((dthi - dtlo) / step)) + 1
-    work = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     # one deck a segment
@@ -115,8 +124,7 @@ def main(path):
         if process.returncode or problems:
             failed.append(f"{folder.name}: exit {process.returncode}, {problems[:2]}")
     if failed:
-        print("ramp segments failed: " + "; ".join(failed), file=sys.stderr)
-        return 1
+        raise SegmentError("ramp segments failed: " + "; ".join(failed))
 
     # join in order
     dt, codes, powers, weights = [], [], [], []
@@ -132,14 +140,23 @@ def main(path):
     dt, codes = np.concatenate(dt + [jump_dt]), np.concatenate(codes + [jump_codes])
     steps = np.diff(dt[:count])
     if dt.size != count + jumps or np.any(np.abs(steps - step) > 0.05 * step):
-        print(f"ramp segments do not join: {dt.size} conversions, steps {steps.min():.3e} to {steps.max():.3e} s", file=sys.stderr)
+        raise SegmentError(f"ramp segments do not join: {dt.size} conversions, steps {steps.min():.3e} to {steps.max():.3e} s")
+    return dt, codes, count, jumps, period, float(np.average(powers, weights=weights)), len(processes)
+
+
+def main(path):
+    work = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        dt, codes, count, jumps, period, power, segments = simulate(path, work)
+    except (SegmentError, ramp.RampError) as error:
+        print(error, file=sys.stderr)
         return 1
 
     ramp.report(dt, codes, count, jumps, period)
-    print(f"power_mw = {np.average(powers, weights=weights) * 1e3:.4f}")
+    print(f"power_mw = {power * 1e3:.4f}")
     print(f"ramp_conversions = {count}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    simulated = count + jumps + WARM * len(processes)
+    simulated = count + jumps + WARM * segments
     print(f"cpu_s_per_conversion = {(used.ru_utime + used.ru_stime) / simulated:.3f}")
     return 0
 

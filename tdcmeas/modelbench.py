@@ -1,0 +1,311 @@
+# ----------------------------------------------------------------------------
+# modelbench.py    model and agree benches of the real-number model
+# ----------------------------------------------------------------------------
+"""Sign-off command benches of the real-number model.
+
+model   runs the line, tree and sampler mismatch decks with the sample's
+        mismatch and with nominal devices, prints the block sigmas, writes the
+        model's parameters (nominal times) and runs the model's Monte Carlo.
+agree   runs the same decks with nominal devices alone at the corner, sets the
+        model from them, and compares its code edges with a whole-converter
+        ramp in 4 ps steps at a 2 ps largest time step.
+
+Usage, from the project root with the sign-off variables set:
+    python3 -m tdcmeas.modelbench model|agree
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import mismatch, ramp, rampbench, transfer
+from .mismatch import TAPS, MismatchError
+
+DECKS = {
+    "line":    ("benches/mm_line.sp", {}),
+    "coarse":  ("benches/mm_line.sp", {"rngv": "1", "tlen": "2n"}),
+    "tree":    ("benches/mm_tree.sp", {}),
+    "sampler": ("benches/mm_sampler.sp", {}),
+}
+SOURCES = ["model/tdc_model.sv", "rtl/tdc_encoder.sv"]
+TRIALS = 2000
+SEED = 7321
+# the model's own ramp, fine enough that its edges are exact to 0.1 ps
+MODEL_STEP_PS = 0.2
+AGREE_RAMP = {"step": "4p", "tmax": "2p", "njump": "0"}
+ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*measure.*failed.*)$")
+FIGURE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Block decks
+# ----------------------------------------------------------------------------
+
+def nominal_only(text):
+    """The deck with its mismatch pass taken out, for a run without a draw."""
+    if "while pass < 2" in text:
+        text = text.replace("while pass < 2", "while pass < 1", 1)
+        text = text.replace("    set tag = mm\n", "    set tag = nom\n", 1)
+        return text
+    lines = text.split("\n")
+    control = lines.index(".control")
+    first = next(n for n in range(control, len(lines)) if lines[n].startswith("tran "))
+    last = next(n for n in range(first, len(lines)) if lines[n].strip() == "reset")
+    return "\n".join(lines[:first] + lines[last + 1:])
+
+
+def block_deck(text, header, netlist, overrides):
+    title, body = text.split("\n", 1)
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += body.split("\n")
+    lines += [f".param {name}={value}" for name, value in overrides.items()]
+    lines.append(".param " + " ".join(f"block_spare{n}=0" for n in range(10)))
+    return "\n".join(lines) + "\n.end\n"
+
+
+def run_blocks(work, drawn):
+    """Runs the four block decks side by side, each on one thread, and
+    returns the values of each log by deck."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    processes = []
+    for name, (path, overrides) in DECKS.items():
+        folder = work / name
+        folder.mkdir(parents=True, exist_ok=True)
+        text = Path(path).read_text()
+        if not drawn:
+            text = nominal_only(text)
+        (folder / "run.sp").write_text(block_deck(text, header, netlist, overrides))
+        log = open(folder / "run.log", "w")
+        processes.append((name, folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                                              stdout=log, stderr=subprocess.STDOUT)))
+    failed, found = [], {}
+    for name, folder, log, process in processes:
+        process.wait()
+        log.close()
+        text = (folder / "run.log").read_text(errors="replace")
+        problems = ERRORS.findall(text)
+        if process.returncode or problems:
+            failed.append(f"{name}: exit {process.returncode}, {problems[:2]}")
+        found[name] = mismatch.log_values(text)
+    if failed:
+        raise BenchError("block runs failed: " + "; ".join(failed))
+    return found
+
+
+def series(found, prefix, tag, count=TAPS, suffix=""):
+    values, seen = found
+    return mismatch.pick(values, seen, [f"{prefix}{k}_{tag}{suffix}" for k in range(count)])
+
+
+def single(found, name):
+    values, seen = found
+    return float(mismatch.pick(values, seen, [name])[0])
+
+
+# ----------------------------------------------------------------------------
+# Model parameters
+# ----------------------------------------------------------------------------
+
+def parameters(found, tag):
+    """Model times in ps from the block runs of one tag."""
+    scale = 1e12
+    result = {}
+    for name, key in (("line", "delay_fine"), ("coarse", "delay_coarse")):
+        start, entry = single(found[name], f"start_{tag}"), single(found[name], f"input_{tag}")
+        taps = series(found[name], "tap", tag)
+        delays = np.diff(np.r_[entry, taps])
+        if np.any(delays <= 0):
+            raise BenchError(f"the {name} run's tap times are not in order")
+        if name == "line":
+            result["start_insertion"] = (entry - start) * scale
+        result[key] = delays * scale
+    stop, entry = single(found["tree"], f"stop_{tag}"), single(found["tree"], f"input_{tag}")
+    result["stop_insertion"] = (entry - stop) * scale
+    result["leaf"] = (series(found["tree"], "leaf", tag) - entry) * scale
+    bracket = series(found["sampler"], "bracket", tag, suffix="_ps")
+    if np.any(np.abs(bracket) > mismatch.BRACKET_MAX_PS):
+        raise BenchError(f"a sampler aperture of the {tag} pass is not resolved")
+    result["aperture"] = series(found["sampler"], "aperture", tag, suffix="_ps")
+    for name, value in result.items():
+        if not np.all(np.isfinite(value)):
+            raise BenchError(f"model parameter {name} is not a number")
+    return result
+
+
+def write_parameters(path, result, origin):
+    lines = [f"# tdc_model parameters in ps, {origin}", "# written by tdcmeas.modelbench"]
+    for name in ("start_insertion", "stop_insertion", "delay_fine", "delay_coarse", "leaf", "aperture"):
+        value = np.atleast_1d(result[name])
+        lines.append(f"{name:<16} " + " ".join(f"{number:.4f}" for number in value))
+    lines.append(f"{'latch':<16} 150")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def compile_bench(work, bench):
+    target = work / f"{Path(bench).stem}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(target), *SOURCES, bench]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode:
+        raise BenchError(f"iverilog failed on {bench}: {done.stderr.strip()[:400]}")
+    return target
+
+
+def run_vvp(target, *arguments, timeout=600):
+    done = subprocess.run(["vvp", "-n", str(target), *arguments], capture_output=True, text=True, timeout=timeout)
+    if done.returncode or "FATAL" in done.stdout or "FATAL" in done.stderr:
+        raise BenchError(f"{target.name} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    return done.stdout
+
+
+# ----------------------------------------------------------------------------
+# model bench
+# ----------------------------------------------------------------------------
+
+def level_sigmas(found):
+    """Sigma of the delay added by each STOP tree driver, by level, from the
+    sample's differences to nominal."""
+    differences = {}
+    for tag in mismatch.TAGS:
+        entry = single(found, f"input_{tag}")
+        branch = series(found, "branch", tag, 2)
+        group = series(found, "group", tag, 4)
+        leaf = series(found, "leaf", tag)
+        differences[tag] = {
+            "branch": branch - entry,
+            "group": group - branch[np.arange(4) // 2],
+            "leaf": leaf - group[np.arange(TAPS) // 4],
+        }
+    return {level: float(np.std(differences["mm"][level] - differences["nom"][level], ddof=1))
+            for level in ("branch", "group", "leaf")}
+
+
+def print_result(result, figure):
+    scale = 1e12
+    first = 1 if result.name == "cell" else 0
+    for k, difference in enumerate(result.difference, first):
+        print(f"{result.name}{k}_diff_ps = {difference * scale:+.4f}")
+    if not result.drawn:
+        raise MismatchError(f"every {result.name} equals nominal, so the run drew no mismatch")
+    index, spread = result.worst
+    print(f"{figure}_shift_ps = {result.shift * scale:+.4f}")
+    print(f"{figure}_worst_index = {index + first}")
+    print(f"{figure}_sigma_ps = {result.sigma * scale:.4f}")
+    print(f"{figure}_sigma_lsb = {result.sigma / result.lsb:.5f}")
+
+
+def model(work):
+    found = run_blocks(work, drawn=True)
+    cell = mismatch.line(*found["line"])
+    skew = mismatch.tree(*found["tree"])
+    aperture = mismatch.sampler(*found["sampler"])
+    lsb = cell.lsb
+    print(f"lsb_ps = {lsb * 1e12:.4f}")
+    print_result(cell, "cell")
+    print_result(skew, "skew")
+    print_result(aperture, "aperture")
+    levels = level_sigmas(found["tree"])
+    for level, sigma in levels.items():
+        print(f"skew_{level}_sigma_ps = {sigma * 1e12:.4f}")
+
+    # this sample's code widths against nominal, from the block differences
+    edge_shift = np.r_[0.0, np.cumsum(cell.difference)] + aperture.difference - skew.difference
+    width_shift = np.diff(edge_shift) / lsb
+    for k in (3, 7, 11):
+        print(f"code{k}_sample_lsb = {width_shift[k]:+.5f}")
+
+    # model at the corner, nominal means and the sample's sigmas
+    write_parameters(work / "tdc_model.params", parameters(found, "nom"),
+                     f"nominal block runs at the {os.environ.get('SIGNOFF_CORNER', 'given')} corner")
+    settings = {"trials": TRIALS, "seed": SEED, "sigma_cell": cell.sigma * 1e12, "sigma_aperture": aperture.sigma * 1e12,
+                "sigma_branch": levels["branch"] * 1e12, "sigma_group": levels["group"] * 1e12,
+                "sigma_leaf": levels["leaf"] * 1e12}
+    (work / "monte_carlo.txt").write_text("".join(f"{name} {value}\n" for name, value in settings.items()))
+    target = compile_bench(work, "benches/tb_model_mc.sv")
+    output = run_vvp(target, f"+tdc_params={work / 'tdc_model.params'}", f"+mc={work / 'monte_carlo.txt'}")
+    figures = dict(FIGURE.findall(output))
+    needed = ["nominal_dnl_abs_max", "model_trials", "dnl_3sigma", "dnl_3sigma_code"]
+    needed += [f"dnl{k}_{part}" for k in range(1, TAPS - 1) for part in ("mean", "sigma")]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise BenchError(f"the Monte Carlo printed no {', '.join(missing[:4])}")
+    if int(figures["model_trials"]) < 1000:
+        raise BenchError(f"the Monte Carlo ran {figures['model_trials']} trials")
+    for name in needed:
+        print(f"{name} = {figures[name]}")
+    for k in (3, 7, 11):
+        print(f"code{k}_sigma_lsb = {figures[f'dnl{k}_sigma']}")
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# agree bench
+# ----------------------------------------------------------------------------
+
+def model_ramp(work, dtlo, dthi):
+    target = compile_bench(work, "benches/tb_model_ramp.sv")
+    output = run_vvp(target, f"+tdc_params={work / 'tdc_model.params'}", f"+dtlo={dtlo * 1e12:.4f}",
+                     f"+dthi={dthi * 1e12:.4f}", f"+step={MODEL_STEP_PS}")
+    rows = re.findall(r"(?m)^\s*([-+0-9.eE]+) (\d+)\s*$", output)
+    expected = int(round((dthi - dtlo) * 1e12 / MODEL_STEP_PS)) + 1
+    if len(rows) != expected:
+        raise BenchError(f"the model's ramp read {len(rows)} conversions, not {expected}")
+    dt = np.array([float(row[0]) for row in rows]) * 1e-12
+    codes = np.array([int(row[1]) for row in rows])
+    return transfer.analyse(dt, codes)
+
+
+def agree(work):
+    found = run_blocks(work, drawn=False)
+    times = parameters(found, "nom")
+    write_parameters(work / "tdc_model.params", times,
+                     f"nominal block runs at the {os.environ.get('SIGNOFF_CORNER', 'given')} corner")
+    print(f"start_insertion_ps = {times['start_insertion']:.3f}")
+    print(f"stop_insertion_ps = {times['stop_insertion']:.3f}")
+
+    # transistor edges, then the model's over the same span
+    text = Path("benches/ramp.sp").read_text()
+    values = rampbench.defaults(text)
+    dtlo, dthi = rampbench.number(values["dtlo"]), rampbench.number(values["dthi"])
+    dt, codes, count, _, _, _, _ = rampbench.simulate("benches/ramp.sp", work / "ramp", AGREE_RAMP)
+    transistors = transfer.analyse(dt[:count], codes[:count])
+    model_result = model_ramp(work, dtlo, dthi)
+
+    lsb = transistors.lsb
+    error = (model_result.edges - transistors.edges) / lsb
+    for k, (ours, theirs, value) in enumerate(zip(model_result.edges, transistors.edges, error), start=1):
+        print(f"edge{k}_model_ps = {ours * 1e12:.3f}")
+        print(f"edge{k}_ramp_ps = {theirs * 1e12:.3f}")
+        print(f"edge{k}_error_lsb = {value:+.4f}")
+    offset = float(np.mean(model_result.edges - transistors.edges))
+    print(f"ramp_lsb_ps = {lsb * 1e12:.4f}")
+    print(f"model_lsb_ps = {model_result.lsb * 1e12:.4f}")
+    print(f"ramp_code_errors = {transistors.code_errors}")
+    print(f"offset_error_ps = {offset * 1e12:+.3f}")
+    print(f"offset_error_lsb = {offset / lsb:+.4f}")
+    print(f"shape_error_lsb = {float(np.max(np.abs(error - offset / lsb))):.4f}")
+    print(f"edge_error_lsb = {float(np.max(np.abs(error))):.4f}")
+    return 0
+
+
+def main(mode):
+    if mode not in ("model", "agree"):
+        print("usage: python3 -m tdcmeas.modelbench model|agree", file=sys.stderr)
+        return 2
+    work = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    try:
+        return model(work) if mode == "model" else agree(work)
+    except (BenchError, MismatchError, transfer.TransferError, rampbench.SegmentError, ramp.RampError) as error:
+        print(f"{mode}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1] if len(sys.argv) == 2 else ""))

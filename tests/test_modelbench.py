@@ -1,0 +1,122 @@
+# ----------------------------------------------------------------------------
+# test_modelbench.py    model parameters and deck variants of known runs
+# ----------------------------------------------------------------------------
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tdcmeas import mismatch, modelbench
+
+TAPS = mismatch.TAPS
+LSB = 40e-12
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def found(values):
+    """Values as the block runs give them, each name seen once."""
+    return ({name: value for name, value in values.items()}, {name: 1 for name in values})
+
+
+def block_values(tag, leaf_extra=np.zeros(TAPS), branch_extra=(0.0, 0.0), group_extra=(0.0,) * 4):
+    line = {f"start_{tag}": 75e-12, f"input_{tag}": 135e-12}
+    line |= {f"tap{k}_{tag}": 155e-12 + k * LSB for k in range(TAPS)}
+    coarse = {f"start_{tag}": 75e-12, f"input_{tag}": 137e-12}
+    coarse |= {f"tap{k}_{tag}": 162e-12 + k * 2 * LSB for k in range(TAPS)}
+    tree = {f"stop_{tag}": 0.575e-9, f"input_{tag}": 0.665e-9}
+    tree |= {f"tap0_{tag}": 0.155e-9, f"tap15_{tag}": 0.155e-9 + 15 * LSB}
+    branch = 0.72e-9 + np.asarray(branch_extra)
+    group = 60e-12 + np.asarray(group_extra) + branch[np.arange(4) // 2]
+    leaf = 60e-12 + np.asarray(leaf_extra) + group[np.arange(TAPS) // 4]
+    tree |= {f"branch{k}_{tag}": value for k, value in enumerate(branch)}
+    tree |= {f"group{k}_{tag}": value for k, value in enumerate(group)}
+    tree |= {f"leaf{k}_{tag}": value for k, value in enumerate(leaf)}
+    sampler = {f"aperture{k}_{tag}_ps": -30.0 for k in range(TAPS)}
+    sampler |= {f"bracket{k}_{tag}_ps": 0.4 for k in range(TAPS)}
+    return {"line": line, "coarse": coarse, "tree": tree, "sampler": sampler}
+
+
+def merged(*runs):
+    result = {}
+    for name in runs[0]:
+        values = {}
+        for run in runs:
+            values |= run[name]
+        result[name] = found(values)
+    return result
+
+
+def test_parameters_give_insertion_delays_and_taps():
+    times = modelbench.parameters(merged(block_values("nom")), "nom")
+    assert times["start_insertion"] == pytest.approx(60.0)
+    assert times["stop_insertion"] == pytest.approx(90.0)
+    assert times["delay_fine"][0] == pytest.approx(20.0)
+    assert np.allclose(times["delay_fine"][1:], 40.0)
+    assert np.allclose(times["delay_coarse"][1:], 80.0)
+    assert np.allclose(times["leaf"], 175.0)
+    assert np.allclose(times["aperture"], -30.0)
+
+
+def test_parameters_fail_on_unresolved_aperture():
+    runs = block_values("nom")
+    runs["sampler"]["bracket3_nom_ps"] = 2.0
+    with pytest.raises(modelbench.BenchError):
+        modelbench.parameters(merged(runs), "nom")
+
+
+def test_parameters_fail_on_missing_time():
+    runs = block_values("nom")
+    del runs["tree"]["leaf7_nom"]
+    with pytest.raises(mismatch.MismatchError):
+        modelbench.parameters(merged(runs), "nom")
+
+
+def test_level_sigmas_separate_the_tree_levels():
+    rng = np.random.default_rng(5)
+    leaf = rng.normal(0.0, 1e-12, TAPS)
+    group = rng.normal(0.0, 2e-12, 4)
+    branch = np.array([0.5e-12, -0.5e-12])
+    runs = merged(block_values("mm", leaf, branch, group), block_values("nom"))
+    sigmas = modelbench.level_sigmas(runs["tree"])
+    assert sigmas["leaf"] == pytest.approx(np.std(leaf, ddof=1))
+    assert sigmas["group"] == pytest.approx(np.std(group, ddof=1))
+    assert sigmas["branch"] == pytest.approx(np.std(branch, ddof=1))
+
+
+def test_nominal_only_drops_the_mismatch_pass_of_line_and_tree():
+    for deck in ("benches/mm_line.sp", "benches/mm_tree.sp"):
+        text = modelbench.nominal_only((ROOT / deck).read_text())
+        assert "alterparam" not in text
+        assert "_mm " not in text
+        assert text.count("tran 2p") == 1
+        assert "tap0_nom" in text
+
+
+def test_nominal_only_runs_one_nominal_pass_of_the_sampler():
+    text = modelbench.nominal_only((ROOT / "benches/mm_sampler.sp").read_text())
+    assert "while pass < 1" in text
+    assert "set tag = nom" in text.split("while pass < 1")[1].split("else")[0]
+
+
+def test_write_parameters_is_read_by_the_model(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    times = modelbench.parameters(merged(block_values("nom")), "nom")
+    modelbench.write_parameters(tmp_path / "tdc_model.params", times, "a test")
+    target = tmp_path / "ramp.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), *(str(ROOT / name) for name in modelbench.SOURCES),
+                    str(ROOT / "benches/tb_model_ramp.sv")], check=True)
+    output = subprocess.run(["vvp", "-n", str(target), f"+tdc_params={tmp_path / 'tdc_model.params'}",
+                             "+dtlo=-300", "+dthi=500", "+step=0.5"], capture_output=True, text=True, check=True).stdout
+    rows = [line.split() for line in output.splitlines() if len(line.split()) == 2]
+    dt = np.array([float(row[0]) for row in rows]) * 1e-12
+    codes = np.array([int(row[1]) for row in rows])
+    edges = np.array([dt[np.argmax(codes >= k)] for k in range(1, 16)])
+    # e[k] = S + D[k] + a[k] - P - L[k]
+    leaf = times["leaf"] * 1e-12
+    expected = (times["start_insertion"] + np.cumsum(times["delay_fine"]) + times["aperture"]
+                - times["stop_insertion"]) * 1e-12 - leaf
+    assert np.all(np.abs(edges - expected[1:]) <= 0.5e-12 + 1e-15)
