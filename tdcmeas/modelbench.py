@@ -37,6 +37,9 @@ SEED = 7321
 # the model's own ramp, fine enough that its edges are exact to 0.1 ps
 MODEL_STEP_PS = 0.2
 AGREE_RAMP = {"step": "4p", "tmax": "2p", "njump": "0"}
+# The agree ramp costs about 20 s of CPU a conversion, so it runs in eight
+# segments and starts first in the sign-off run.
+AGREE_SEGMENTS = 8
 ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*measure.*failed.*)$")
 FIGURE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)$")
 
@@ -274,7 +277,7 @@ def agree(work):
     text = Path("benches/ramp.sp").read_text()
     values = rampbench.defaults(text)
     dtlo, dthi = rampbench.number(values["dtlo"]), rampbench.number(values["dthi"])
-    dt, codes, count, _, _, _, _ = rampbench.simulate("benches/ramp.sp", work / "ramp", AGREE_RAMP)
+    dt, codes, count, _, _, _, _ = rampbench.simulate("benches/ramp.sp", work / "ramp", AGREE_RAMP, AGREE_SEGMENTS)
     transistors = transfer.analyse(dt[:count], codes[:count])
     model_result = model_ramp(work, dtlo, dthi)
 

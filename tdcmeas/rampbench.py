@@ -55,13 +55,13 @@ def settings(text):
     return values | given, given
 
 
-def plan(dtlo, step, count, jumps):
+def plan(dtlo, step, count, jumps, segments=SEGMENTS):
     """(first ramp conversion, ramp conversions, jumps) of each segment."""
     total = count + jumps
-    share = math.ceil(total / SEGMENTS)
+    share = math.ceil(total / segments)
     parts, first = [], 0
-    for index in range(SEGMENTS):
-        last = index == SEGMENTS - 1
+    for index in range(segments):
+        last = index == segments - 1
         size = count - first if last else min(share, count - first)
         if size <= 0 and not last:
             continue
@@ -85,7 +85,7 @@ class SegmentError(RuntimeError):
     pass
 
 
-def simulate(path, work, extra=None):
+def simulate(path, work, extra=None, segments=SEGMENTS):
     """Runs the deck in segments under the sign-off conditions, with extra
     parameters laid over them, and joins the conversions. Returns dt and
     codes (the ramp, then the jumps), the ramp and jump counts, the period and
@@ -102,7 +102,7 @@ def simulate(path, work, extra=None):
 
     # one deck a segment
     processes = []
-    for index, (first, size, jump) in enumerate(plan(dtlo, step, count, jumps)):
+    for index, (first, size, jump) in enumerate(plan(dtlo, step, count, jumps, segments)):
         folder = work / f"segment{index}"
         folder.mkdir(parents=True, exist_ok=True)
         link = folder / "encoder.vvp"
