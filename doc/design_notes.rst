@@ -433,6 +433,55 @@ or corner was dropped. The mismatch benches added about 35 minutes of CPU and
 ran in the last 14 minutes. The 60 minute target needs the ramp's CPU cut by
 about a quarter at the same accuracy.
 
+4.2 Run with the model, encoder and flow benches
+------------------------------------------------
+
+The last whole ``.ci/run``, named ci-4c45941 in the datasheet, ran on a
+clean clone of revision 4c45941 with an empty HOME and took 106.5 minutes
+(6389 s) on eight cores, above the 60 minute target and within the 120
+minute limit. It ended with SIGNOFF OPEN for ``signoff/tdc.toml`` (the three
+own rows of ``signoff/pending`` unmet, every specification row met) and
+SIGNOFF PASS for ``signoff/tdc_delayline.toml``. The first run of the same
+design, on revision c91fe3a, was stopped after 55 minutes, when its order
+showed that the agree ramp would start last; the agree bench was then split
+into eight segments. The following table gives the wall time of each run
+folder, from its first to its last file, on the shared machine.
+
+===============================================  ======================================
+Check or run                                     Time
+===============================================  ======================================
+set-up, RTL, layout, pytest, encoder test        about 1 min
+tdc: spec, all benches                           4687 s
+ ramp tt / ss_cold / ff_hot, 250 MS/s            2639 / 2388 / 2586 s (from the start)
+ ramp tt, 500 MS/s                               2379 s (from the start)
+ ramp ss_cold / ff_hot, 500 MS/s                 1169 / 1268 s (from 40 min)
+ ramp early STOP, tt / ss_cold                   448 / 423 s
+ dline tt / ss_cold / ff_hot                     152 / 151 / 141 s
+ dline ss, 105 C, 1.08 / 1.32 V                  250 / 178 s
+ model, 9 runs                                   190 to 270 s each, 46 to 63 min
+ agree (block runs and 8-segment ramp)           1030 s, from 61 min
+ encoder / flow                                  2 / 65 s
+tdc: faults                                      1683 s
+ driver slip, model at 9 corner-samples          177 to 437 s each, about two at once
+ range pin, redraw and dline at three corners    379 s
+ majority window, encoder                        2 s
+tdc_delayline: DRC, LVS, extraction              22 s
+tdc_delayline: spec (dline at three corners,     660 s, alongside the above
+ tap wiring, rules)
+whole ``.ci/run``                                106.5 min
+===============================================  ======================================
+
+The ramps ran at 9.9 to 11.2 s of CPU a conversion at 250 MS/s and 7.1 to
+10.1 s at 500 MS/s. The sign-off command starts the runs in the order of the
+specification's rows, so the model and agree benches, whose rows follow
+the ramp and dline rows, start after the long ramps and lengthen the tail.
+The faults add 28 minutes, almost all of it the nine model runs of the
+slipped-driver fault, which run about two at a time, each bound by its
+sampler deck (the 16-transient bisection, about 200 s on one thread).
+Levers that keep every row and corner are a sampler deck that runs its
+mismatch and nominal passes as two processes, which halves the wall time
+of each model run, and fewer warm-up conversions in the ramp segments.
+
 5. Drawn core
 =============
 
@@ -786,7 +835,8 @@ redrawing the core. The regenerating pair (XMRP, XMRN) went from
 0.3/0.13 um to 0.6/0.26 um, four times the area each, which halves their
 threshold spread, while the input pair and so the tap load are unchanged.
 The same model runs, in a scratch copy of the project with only the sampler
-changed, gave the following figures (three samples each).
+changed, gave the following figures (three samples each). Sign-off run
+ci-4c45941 (section 4.2) gave the same figures to the last digit.
 
 =========  ==========================  ==========================
 Corner     Aperture sigma (LSB)        dnl_3sigma (LSB, max 0.7)
@@ -807,6 +857,21 @@ decision where the tap slews. A short fine-range ramp at ss_cold and
 on the sampler. The model's DNL is met at every corner with it, and the
 aperture share of the own row (0.025 LSB) is still missed at every corner,
 so that row stays listed.
+
+A sixth attempt, the third on the sampler, gave the input pair twice the
+area (1.6/0.25 um) on top of the enlarged latch, in the same scratch copy at
+ss_cold with three samples. The aperture sigma fell only to 0.058 and
+0.069 LSB (samples 1 and 2, from 0.079 and 0.072), while the larger gates
+loaded every tap and the nominal fine LSB rose from 42.5 to 46.4 ps, above
+the 45 ps limit. In sample 3 the longer line put tap 15 after the tree
+deck's STOP, so that run gave no figure. The pair's offset over the tap
+slope sets the aperture spread at ss_cold: the pair alone gave 0.066 LSB
+(section 7.3), so the 0.025 LSB share needs about (0.066 / 0.025)^2 = 7 times
+its area, several femtofarads more on each tap side at 1.2 to 4 ps per
+femtofarad, and the LSB leaves its range long before. With this line the
+own aperture row is out of reach. The steeper tap crossing of the mend in
+section 7.4 is the way to it, and the specification's DNL at 3 sigma, which
+the share serves, is met.
 
 
 8. Real-number model
@@ -859,9 +924,10 @@ section 7 take their figures from the same bench, so the three mismatch
 decks run once a sample.
 
 The planted fault of the STOP tree (one group driver's NMOS at 2 um for
-8 um) moved leaves 4 to 7 late and gave dnl_3sigma of 2.04 and 2.08 LSB at
-tt (two samples, scratch copy of the project with the patch applied), far
-above 0.7 LSB (F5).
+8 um) moves leaves 4 to 7 late. In the fault run of sign-off run
+ci-4c45941 it gave dnl_3sigma of 2.05 to 2.12 LSB at tt, 3.05 to 3.25 LSB at
+ss_cold and 1.92 to 1.96 LSB at ff_hot, far above 0.7 LSB at every corner
+(F5).
 
 8.3 Agree bench
 ---------------
@@ -897,7 +963,8 @@ while the model's tap times come from the line with every sampler in
 precharge. The limit is met with a margin of 0.045 LSB. The same run with
 the enlarged latch devices of section 7.5 moved every edge about 11 ps
 earlier in model and transistors alike and gave an offset error of -5.9 ps
-(-0.145 LSB) and a worst edge error of 0.195 LSB.
+(-0.145 LSB) and a worst edge error of 0.195 LSB, and sign-off run
+ci-4c45941 (section 4.2) gave the same figures.
 
 
 9. Encoder bench and flow
@@ -933,6 +1000,8 @@ single-bubble cases. Scratch copies with other slips were also caught: a
 read one cycle early or late (251 and 253 failures), a constant 1 above
 bit 15 (160), a decode mask error (138), and a missing asynchronous reset on
 any register (1 to 2 failures, and 4 to 12 unknown bits in the reset test).
+Sign-off run ci-4c45941 gave 0 failures and 0 unknown bits, and its fault
+run 32 failures with the planted patch.
 
 9.2 OpenROAD flow
 -----------------
@@ -951,6 +1020,6 @@ scratch on the work tree gave the same layout and figures: 176 cells (36
 registers), 0 routing violations, setup slack 0.546 ns (slow) and 0.529 ns
 (fast), hold slack 0.250 ns (slow) and 0.203 ns (fast), and 0.172 ns of
 setup slack at 500 MHz (the code output path at the slow corner), in about
-75 s. The platform's slow and fast Liberty are at 1.08 V, 125 C and 1.32 V,
+75 s. Sign-off run ci-4c45941 gave the same figures. The platform's slow and fast Liberty are at 1.08 V, 125 C and 1.32 V,
 -40 C, wider than the specification's corners, and are the only views of
 these cells on this machine.

@@ -47,6 +47,7 @@ The blocks and their ports are listed in the following table.
 | Sampler | cells/tdc_sampler.spice | inp inn clk q qb vdd vss |
 | Analog top | cells/tdc_analog.spice | start_p start_n stop_p stop_n iref rng t0..t15 vdd vss |
 | Encoder | rtl/tdc_encoder.sv | clk rst_n therm[15:0] code[3:0] |
+| Real-number model | model/tdc_model.sv | start stop rng clk rst_n code[3:0] |
 
 The tap route holds the estimated wiring from the core's lower edge to the
 samplers, 2 fF a tap side, and is instantiated wherever a bench loads the
@@ -77,56 +78,56 @@ above the last it is 15, and any pattern with tap 0 unset reads 0.
 
 ## 2. Results
 
-The delay line with its bias is drawn (`layout/tdc_delayline.py`) and every
-converter figure below simulates its extraction, capacitance only, with the
-other blocks (input buffers, tap route estimate, STOP tree, samplers) as
-transistor schematics with estimated wire loads, in ngspice with the encoder
-co-simulated in Icarus. The sign-off command labels such rows 'on the
-schematic', because not every block is extracted. Each figure was taken by
-the whole sign-off run that `.ci/run` made on a clean clone of revision
-fafa665 (`make signoff`, signoff 1.6c), in the bench named in the second
-column; the same run leaves the full table in
-`build/signoff/tdc/spec/table.md`. The ramp is fine range at 250 MS/s unless
-the row says otherwise.
+The datasheet (doc/datasheet.rst) gives every figure with its conditions.
+The delay line with its bias is drawn, and every converter figure simulates
+its extraction, capacitance only, with the other blocks (input buffers, tap
+route estimate, STOP tree, samplers) as transistor schematics with estimated
+wire loads, in ngspice with the encoder co-simulated in Icarus. The
+sign-off command labels such rows 'on the schematic', because not every
+block is extracted. Model figures come from the real-number model set from
+such transistor runs at the same corner. Every figure below was taken by the
+whole sign-off run ci-4c45941, which `.ci/run` made on a clean clone of
+revision 4c45941 (`make signoff`, signoff 1.6c), in the bench named in the
+second column. The ramp is fine range at 250 MS/s unless the row says
+otherwise.
 
-| Figure | Bench | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| Missing codes and reversals | ramp | 0 | 0 | 0 | 0 |
-| Worst \|DNL\| | ramp | 0.5 LSB | 0.028 | 0.060 | 0.031 |
-| Worst \|INL\| of the code edges | ramp | | 0.077 | 0.054 | 0.039 |
-| LSB from the code edges | ramp | | 40.9 ps | 42.6 ps | 37.1 ps |
-| Offset t0 | ramp | | -182 ps | -264 ps | -146 ps |
-| Supply power | ramp | 8 mW at tt | 4.40 mW | 3.21 mW | 5.54 mW |
-| Jump codes that differ from the ramp | ramp | 0 | 0 | 0 | 0 |
-| Missing codes and reversals, 500 MS/s (stretch) | ramp | 0 | 0 | no figure | 0 |
-| Jump codes that differ, 500 MS/s (stretch) | ramp | 0 | 0 | 8 | 0 |
-| Nonzero codes, STOP 1.7 to 0.9 ns early, coarse | ramp | 0 | 0 | 0 | not run |
-| Fine LSB, tap-to-tap | dline | 20 to 45 ps | 40.6 ps | 42.5 ps | 36.9 ps |
-| Coarse LSB, tap-to-tap | dline | | 82.2 ps | 91.2 ps | 73.7 ps |
-| Coarse-to-fine ratio | dline | 1.8 to 2.2 | 2.02 | 2.14 | 2.00 |
-| Worst \|INL\| of the tap delays (stretch) | dline | 0.3 LSB | 0.012 | 0.038 | 0.007 |
-| Conversions to settle after a range step | dline | 10 | 2 | 2 | 2 |
-| Cell delay mismatch sigma, worst of 3 samples (own) | mm_line | 0.065 LSB | 0.043 | **0.116** | 0.032 |
-| STOP leaf skew sigma, worst of 3 samples (own) | mm_tree | 0.04 LSB | 0.016 | 0.021 | 0.016 |
-| Sampler aperture sigma, worst of 3 samples (own) | mm_sampler | 0.025 LSB | **0.062** | **0.178** | **0.047** |
+| Figure | Bench | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| Missing codes and reversals | ramp | 0 | 0 | 0 | 0 | extracted |
+| Worst \|DNL\| | ramp | 0.5 LSB | 0.028 | 0.037 | 0.027 | extracted |
+| LSB from the code edges | ramp | | 40.9 ps | 42.4 ps | 37.0 ps | extracted |
+| Offset t0 | ramp | | -194 ps | -277 ps | -156 ps | extracted |
+| Supply power | ramp | 8 mW at tt | 4.42 mW | 3.23 mW | 5.58 mW | extracted |
+| Jump codes that differ from the ramp | ramp | 0 | 0 | 0 | 0 | extracted |
+| Missing codes and reversals, 500 MS/s (stretch) | ramp | 0 | 0 | no figure | 0 | extracted |
+| Jump codes that differ, 500 MS/s (stretch) | ramp | 0 | 0 | **8** | 0 | extracted |
+| Nonzero codes, STOP 1.7 to 0.9 ns early, coarse | ramp | 0 | 0 | 0 | not run | extracted |
+| Fine LSB, tap-to-tap | dline | 20 to 45 ps | 40.6 ps | 42.5 ps | 36.9 ps | extracted |
+| Coarse-to-fine ratio | dline | 1.8 to 2.2 | 2.02 | 2.15 | 2.00 | extracted |
+| Worst \|INL\| of the tap delays (stretch) | dline | 0.3 LSB | 0.012 | 0.038 | 0.007 | extracted |
+| Conversions to settle after a range step | dline | 10 | 2 | 2 | not run | extracted |
+| Fine-range DNL at 3 sigma, worst of 3 samples | model | 0.7 LSB | 0.285 | 0.608 | 0.271 | model |
+| Cell delay mismatch sigma (own) | model | 0.065 LSB | 0.043 | **0.116** | 0.032 | extracted |
+| STOP leaf skew sigma (own) | model | 0.04 LSB | 0.016 | 0.021 | 0.016 | schematic |
+| Sampler aperture sigma (own) | model | 0.025 LSB | **0.050** | **0.109** | **0.042** | schematic |
+| Model code edges against the transistors | agree | 0.25 LSB | 0.195 | not run | not run | model |
+| Failed checks of the encoder bench | encoder | 0 | 0 | | | RTL |
+| Unknown output bits after reset | encoder | 0 | 0 | | | RTL |
+| Routing violations, setup and hold slack | flow | 0, 0, 0 | 0, 0.529 ns, 0.203 ns (worst of slow and fast) | | | flow |
 
-At ss and 105 C the extracted line gives a fine LSB of 47.8 ps at 1.08 V and
-45.4 ps at 1.32 V, above the 45 ps limit (own row lsb_fine_slow_hot), with a
-ratio of 1.86 and 1.97. That row and the two mismatch rows in bold are
-unmet and listed in `signoff/pending`; the design notes (sections 6.4 and 7)
-give their cause, one shared lack of headroom in the delay cell at the slow
-corner, and the attempts made. The drawn core's own run
-(`signoff/tdc_delayline.toml`) passes DRC, LVS, the tap wiring and rule
-rows and lsb_fine on the extraction at all three corners (40.6, 42.5 and
-36.9 ps, the same extraction as above) with SIGNOFF PASS.
-
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot
-(1.32 V, 105 C). At ss_cold and 500 MS/s 8 of the 20 jumps (dt = 281 and 496 ps) are
-captured before the samplers have decided, so those two stretch rows are
-unmet (design notes, section 3.2). The whole `.ci/run` took 77.7 minutes on eight cores, above
-the 60 minute target; design notes, section 4, give the cost of each part.
-The real-number model, the encoder's own bench and flow, two planted faults
-and the datasheet are not built yet; they stand in `signoff/pending`.
+At ss and 105 C the extracted line gives a fine LSB of 47.8 ps at 1.08 V
+and 45.3 ps at 1.32 V, above the 45 ps limit (own row lsb_fine_slow_hot).
+That row and the figures in bold are unmet and listed in `signoff/pending`
+with their cause: the delay cell's headroom and tap slope at the slow
+corner, which a resized cell and a redrawn core must mend. The drawn core's
+own run (`signoff/tdc_delayline.toml`) passes DRC, LVS, the tap wiring and
+rule rows and lsb_fine on the extraction at all three corners with SIGNOFF
+PASS. At ss_cold and 500 MS/s 8 of the 20 jumps are captured before the
+samplers have decided, so those two stretch rows are unmet. The four planted
+faults (range pin, dropped dummy, slipped tree driver, shifted majority
+window) are each caught by `signoff run`. The whole `.ci/run` took
+106.5 minutes on eight cores, above the 60 minute target; the design
+notes, section 4, give the cost of each part.
 
 ## 3. Use
 
@@ -145,6 +146,9 @@ Run the tests (the measurement package's pytest cases and the encoder's
 Icarus test):
 
     make test
+
+`make flow` runs the encoder through the stock OpenROAD flow and times it at
+the slow and fast corners, as the sign-off's flow bench does.
 
 `make signoff` draws the core and runs `signoff run` on both configurations,
 `signoff/tdc_delayline.toml` (the drawn core: DRC, LVS, extraction, its
