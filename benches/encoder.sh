@@ -11,7 +11,7 @@ work="${SIGNOFF_DIR:-build/encoder_bench}"
 mkdir -p "$work"
 
 for tool in iverilog vvp timeout; do
-    if ! command -v "$tool" > /dev/null; then
+    if [[ -z "$(command -v "$tool")" ]]; then
         echo "encoder: $tool not found" >&2
         exit 1
     fi

@@ -86,9 +86,12 @@ after START, retimes it on the next rising edge and registers the code one
 cycle later. A conversion whose START is in phase with rising edge n is read
 after rising edge n + 2, a latency of 2.5 periods. Every latch must have
 settled at the capture edge. The STOP path (input buffer and tree) is about
-0.5 ns at ss_cold and the sampler then needs up to a few hundred ps, so the
-window ends about T/2 - 0.5 ns after START at 250 MS/s, where every code of
-both ranges lies inside it at every corner. At 500 MS/s the window is
+0.5 ns at ss_cold (schematic, design notes section 3.2) and the sampler
+then needs up to a few hundred ps, so the window ends about T/2 - 0.5 ns
+after START at 250 MS/s, 1.5 ns. The last code edge of the coarse range
+lies at t0 + 15 LSB, about 1.09 ns at ss_cold by the figures of
+section 4.2, inside the window. The whole-converter ramp was run in the
+fine range, and the coarse range only in the early-STOP case. At 500 MS/s the window is
 shorter than full scale at ss_cold (section 4.3).
 
 3.3 Range change

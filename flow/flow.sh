@@ -21,7 +21,7 @@ fail() {
 [ -n "${FLOW_HOME:-}" ]      || fail "FLOW_HOME is not set"
 [ -f "$FLOW_HOME/Makefile" ] || fail "no OpenROAD flow in \$FLOW_HOME"
 for tool in make yosys openroad klayout python3 awk; do
-    command -v "$tool" > /dev/null || fail "$tool not found"
+    [[ -n "$(command -v "$tool")" ]] || fail "$tool not found"
 done
 
 # ----------------------------------------------------------------------------
