@@ -20,13 +20,14 @@ build/rtl/tdc_encoder_cosim.vvp: rtl/tdc_encoder.sv rtl/tdc_encoder_cosim.sv
 # drawn core: the GDS for sign-off and the picture in doc/
 KLAYOUT     ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_SRC    := layout/tdc_core.py layout/tdc_delayline.py layout/tdc_sampler.py
 
-layout: build/gds/tdc_delayline.gds doc/tdc_delayline_layout.png
+layout: build/gds/tdc_core.gds doc/tdc_core_layout.png
 
-build/gds/tdc_delayline.gds: layout/tdc_delayline.py
+build/gds/tdc_core.gds: $(CORE_SRC)
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $<
 
-doc/tdc_delayline_layout.png: layout/tdc_delayline.py
+doc/tdc_core_layout.png: $(CORE_SRC)
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $< -rd png=$@
 
 # encoder through the stock OpenROAD flow, timed at both corners
@@ -56,11 +57,11 @@ encoder-test:
 JOBS ?= 4
 
 signoff: setup rtl layout
-	$(SIGNOFF) run -j 2 signoff/tdc_delayline.toml > build/signoff-tdc_delayline.log 2>&1 & \
-	line=$$!; \
+	$(SIGNOFF) run -j 2 signoff/tdc_core.toml > build/signoff-tdc_core.log 2>&1 & \
+	drawn=$$!; \
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG); tdc=$$?; \
-	wait $$line; core=$$?; \
-	echo; cat build/signoff-tdc_delayline.log; \
+	wait $$drawn; core=$$?; \
+	echo; cat build/signoff-tdc_core.log; \
 	exit $$((tdc > core ? tdc : core))
 
 # One fine-range ramp at 250 MS/s at tt, about 15 minutes. The overrides give

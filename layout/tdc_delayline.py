@@ -1,15 +1,10 @@
 # ----------------------------------------------------------------------------
 # tdc_delayline.py    drawn delay line with bias, SG13_dev PCells
 # ----------------------------------------------------------------------------
-# Run from the project root with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:
-#   klayout -zz -r layout/tdc_delayline.py [-rd png=doc/tdc_delayline_layout.png]
+# Imported by layout/tdc_core.py, which calls draw() on the core's top cell.
 # Units are um. y = 0 is the lower edge, where the taps leave for the samplers.
 
-import os
-
 import pya
-
-GDS = "build/gds/tdc_delayline.gds"
 
 # ----------------------------------------------------------------------------
 # Tables
@@ -73,19 +68,15 @@ X_RIGHT  = 18 * PITCH + 0.5
 # Layout and primitives
 # ----------------------------------------------------------------------------
 
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("tdc_delayline")
-
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
     "Via2": (29, 0), "Metal3": (30, 0),
 }
 PINS = {"Metal1": 8, "Metal2": 10, "Metal3": 30}
-layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 
+layout = top = None
+layer = {}
 devices = {}
 
 
@@ -199,9 +190,11 @@ def delay_cell(name):
     box("Metal1", c - 0.145, Y_TAIL + 1.2, c + 0.145, Y_TAIL + 1.9)
     stack(c, Y_VBN)
 
-    # taps on Metal2 down to the lower edge, 2.3 um apart
-    box("Metal2", c - 0.71, 0, c - 0.51, Y_P + 0.145)
-    box("Metal2", s[6] - 0.1, 0, s[6] + 0.1, Y_N + 0.145)
+    # taps on Metal2 down to the lower edge, 2.5 um apart; the dummies'
+    # outputs stop short, because their samplers' inputs sit on vdd
+    y_end = 1.2 if name in ("DL", "D16") else 0
+    box("Metal2", c - 0.71, y_end, c - 0.51, Y_P + 0.145)
+    box("Metal2", s[6] - 0.1, y_end, s[6] + 0.1, Y_N + 0.145)
     if name not in ("DL", "D16"):
         index = int(name[1:])
         label("Metal2", f"tp{index}", c - 0.61, 0.1)
@@ -432,24 +425,19 @@ def rails():
 # Build
 # ----------------------------------------------------------------------------
 
-for name in ROW:
-    delay_cell(name)
-input_stubs()
-diode_units()
-mirror()
-decoupling()
-gate_lines()
-rails()
+def draw(cell):
+    """Draws the line, its bias and its port labels into cell."""
+    global layout, top
+    layout, top = cell.layout(), cell
+    layer.clear()
+    layer.update({name: layout.layer(*spec) for name, spec in LAYERS.items()})
+    devices.clear()
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-
-png = globals().get("png")
-if png:
-    view = pya.LayoutView()
-    view.load_layout(GDS, "sg13g2")
-    lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-    view.load_layer_props(lyp)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 1800, 180)
+    for name in ROW:
+        delay_cell(name)
+    input_stubs()
+    diode_units()
+    mirror()
+    decoupling()
+    gate_lines()
+    rails()
