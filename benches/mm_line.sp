@@ -27,34 +27,13 @@ RSTP   sps    stp   200
 RSTN   sns    stn   200
 XIN    stp stn dp dn vdd 0 tdc_inbuf
 
+* core with its samplers in precharge, clock pins held low
 XDUT   dp dn rng iref
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
-+ vdd 0 tdc_delayline
-
-* estimated tap route to the samplers
-XROUTE
-+ tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
-+ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
-+ 0 tdc_taproute
-
-* samplers in precharge, clock held low
-XS0    tp0  tn0  0 q0  qb0  vdd 0 tdc_sampler
-XS1    tp1  tn1  0 q1  qb1  vdd 0 tdc_sampler
-XS2    tp2  tn2  0 q2  qb2  vdd 0 tdc_sampler
-XS3    tp3  tn3  0 q3  qb3  vdd 0 tdc_sampler
-XS4    tp4  tn4  0 q4  qb4  vdd 0 tdc_sampler
-XS5    tp5  tn5  0 q5  qb5  vdd 0 tdc_sampler
-XS6    tp6  tn6  0 q6  qb6  vdd 0 tdc_sampler
-XS7    tp7  tn7  0 q7  qb7  vdd 0 tdc_sampler
-XS8    tp8  tn8  0 q8  qb8  vdd 0 tdc_sampler
-XS9    tp9  tn9  0 q9  qb9  vdd 0 tdc_sampler
-XS10   tp10 tn10 0 q10 qb10 vdd 0 tdc_sampler
-XS11   tp11 tn11 0 q11 qb11 vdd 0 tdc_sampler
-XS12   tp12 tn12 0 q12 qb12 vdd 0 tdc_sampler
-XS13   tp13 tn13 0 q13 qb13 vdd 0 tdc_sampler
-XS14   tp14 tn14 0 q14 qb14 vdd 0 tdc_sampler
-XS15   tp15 tn15 0 q15 qb15 vdd 0 tdc_sampler
++ vdd 0 tdc_core
 
 .save v(stp) v(stn) v(dp) v(dn)
 + v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15)

@@ -5,7 +5,9 @@
 and the nominal values of the same circuit, and prints each instance, its
 difference from nominal and the sigma of the differences in LSB.
 
-Usage: python3 -m tdcmeas.mismatch line|tree|sampler RUN_FOLDER"""
+Usage: python3 -m tdcmeas.mismatch line|tree|sampler RUN_FOLDER [LINE_RUN_FOLDER]
+
+The tree's LSB comes from the line run given as LINE_RUN_FOLDER."""
 
 import re
 import sys
@@ -108,22 +110,20 @@ def line(values, seen):
     return Result("cell", delay["nom"], delay["mm"], lsb(values, seen), drawn)
 
 
-def tree(values, seen):
-    """Leaf arrivals after the STOP crossing at the pins."""
+def tree(values, seen, step):
+    """Leaf arrivals after the STOP crossing at the pins. The tree bench runs
+    with the line idle, so the LSB comes from the line bench of the sample."""
+    if not 5e-12 < step < 200e-12:
+        raise MismatchError(f"the LSB given for the tree reads {step * 1e12:.3f} ps")
     arrival = {}
     for tag in TAGS:
         stop = pick(values, seen, [f"stop_{tag}"])[0]
         leaves = pick(values, seen, [f"leaf{k}_{tag}" for k in range(TAPS)])
-        # The deck places STOP so that the samplers fire after the whole
-        # line has crossed; otherwise their kickback reaches the LSB.
-        last_tap = pick(values, seen, [f"tap{TAPS - 1}_{tag}"])[0]
-        if np.min(leaves) <= last_tap:
-            raise MismatchError(f"a {tag} leaf rises before tap {TAPS - 1} crosses")
         arrival[tag] = leaves - stop
         if np.any(arrival[tag] <= 0):
             raise MismatchError(f"a {tag} leaf rises before STOP")
     drawn = bool(np.any(arrival["mm"] != arrival["nom"]))
-    return Result("leaf", arrival["nom"], arrival["mm"], lsb(values, seen), drawn)
+    return Result("leaf", arrival["nom"], arrival["mm"], step, drawn)
 
 
 def sampler(values, seen):
@@ -172,21 +172,30 @@ def report(result, figure):
     print(f"{figure}_sigma_lsb = {result.sigma / result.lsb:.5f}")
 
 
-def main(kind, folder):
+def main(kind, folder, line_folder=None):
     if kind not in KINDS:
         raise MismatchError(f"unknown bench kind '{kind}', expected {', '.join(KINDS)}")
-    path = Path(folder) / "run.log"
-    if not path.is_file():
-        raise MismatchError(f"{path}: no such file")
     measure, figure = KINDS[kind]
-    values, seen = log_values(path.read_text(errors="replace"))
-    report(measure(values, seen), figure)
+    values, seen = read(folder)
+    if kind == "tree":
+        if line_folder is None:
+            raise MismatchError("the tree needs the line bench's run folder for its LSB")
+        report(measure(values, seen, lsb(*read(line_folder))), figure)
+    else:
+        report(measure(values, seen), figure)
     return 0
 
 
+def read(folder):
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise MismatchError(f"{path}: no such file")
+    return log_values(path.read_text(errors="replace"))
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        print("usage: python3 -m tdcmeas.mismatch line|tree|sampler RUN_FOLDER", file=sys.stderr)
+    if len(sys.argv) not in (3, 4):
+        print("usage: python3 -m tdcmeas.mismatch line|tree|sampler RUN_FOLDER [LINE_RUN_FOLDER]", file=sys.stderr)
         sys.exit(2)
     try:
         sys.exit(main(*sys.argv[1:]))

@@ -207,7 +207,7 @@ def print_result(result, figure):
 def model(work):
     found = run_blocks(work, drawn=True)
     cell = mismatch.line(*found["line"])
-    skew = mismatch.tree(*found["tree"])
+    skew = mismatch.tree(*found["tree"], cell.lsb)
     aperture = mismatch.sampler(*found["sampler"])
     lsb = cell.lsb
     print(f"lsb_ps = {lsb * 1e12:.4f}")

@@ -11,9 +11,19 @@ LSB = 40e-12
 TAPS = mismatch.TAPS
 
 
+def run(kind, tmp_path):
+    """main on tmp_path, with a nominal line run beside it for the tree's LSB."""
+    if kind != "tree":
+        return mismatch.main(kind, tmp_path)
+    line = tmp_path / "line"
+    line.mkdir(exist_ok=True)
+    (line / "run.log").write_text(line_log(np.full(TAPS - 1, 1e-12)))
+    return mismatch.main(kind, tmp_path, line)
+
+
 def figures(capsys, kind, text, tmp_path):
     (tmp_path / "run.log").write_text(text)
-    assert mismatch.main(kind, tmp_path) == 0
+    assert run(kind, tmp_path) == 0
     return {name: float(value) for name, value in
             (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
@@ -34,8 +44,6 @@ def line_log(extra, lsb_mm=LSB):
 def tree_log(extra, shift=0.0):
     values = {}
     for tag, added in (("mm", np.asarray(extra) + shift), ("nom", np.zeros(TAPS))):
-        values[f"tap0_{tag}"] = 0.38e-9
-        values[f"tap{TAPS - 1}_{tag}"] = 0.38e-9 + (TAPS - 1) * LSB
         values[f"stop_{tag}"] = 0.72e-9
         values |= {f"leaf{k}_{tag}": 1.04e-9 + added[k] for k in range(TAPS)}
     return "supply = 1.2\n" + lines(values) + "supply = 1.2\n"
@@ -136,7 +144,7 @@ def test_worst_cell_in_both_orders(tmp_path, capsys, first, second):
 def test_run_without_mismatch_fails(tmp_path, capsys):
     (tmp_path / "run.log").write_text(tree_log(np.zeros(TAPS)))
     with pytest.raises(mismatch.MismatchError, match="no mismatch"):
-        mismatch.main("tree", tmp_path)
+        run("tree", tmp_path)
     assert "sigma" not in capsys.readouterr().out
 
 
@@ -166,7 +174,7 @@ def test_garbled_value_fails(tmp_path):
     assert "1.04x1e-09" in text
     (tmp_path / "run.log").write_text(text)
     with pytest.raises(mismatch.MismatchError, match="leaf3_mm"):
-        mismatch.main("tree", tmp_path)
+        run("tree", tmp_path)
 
 
 def test_repeated_run_in_one_log_fails(tmp_path):
@@ -180,7 +188,7 @@ def test_cut_log_fails(tmp_path):
     text = tree_log(np.full(TAPS, 1e-12))
     (tmp_path / "run.log").write_text(text[: len(text) // 2])
     with pytest.raises(mismatch.MismatchError, match="run.log has no"):
-        mismatch.main("tree", tmp_path)
+        run("tree", tmp_path)
 
 
 def test_unresolved_sampler_fails(tmp_path):
@@ -202,11 +210,23 @@ def test_unknown_kind_fails(tmp_path):
         mismatch.main("stoptree", tmp_path)
 
 
-def test_tree_leaf_before_last_tap_fails(tmp_path):
-    """A STOP so early that a sampler fires while the line is still running."""
-    text = tree_log(np.zeros(TAPS)).replace("leaf0_mm            =  1.040000e-09",
-                                            "leaf0_mm            =  9.700000e-10")
-    assert "9.700000e-10" in text
-    (tmp_path / "run.log").write_text(text)
-    with pytest.raises(mismatch.MismatchError, match="before tap 15"):
+def test_tree_without_line_run_fails(tmp_path):
+    (tmp_path / "run.log").write_text(tree_log(np.full(TAPS, 1e-12)))
+    with pytest.raises(mismatch.MismatchError, match="line bench"):
         mismatch.main("tree", tmp_path)
+
+
+def test_tree_leaf_before_stop_fails(tmp_path):
+    text = tree_log(np.zeros(TAPS)).replace("leaf0_mm            =  1.040000e-09",
+                                            "leaf0_mm            =  7.000000e-10")
+    assert "7.000000e-10" in text
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(mismatch.MismatchError, match="before STOP"):
+        run("tree", tmp_path)
+
+
+@pytest.mark.parametrize("step", [0.0, 1e-9, float("nan")])
+def test_tree_with_unreadable_lsb_fails(step):
+    values, seen = mismatch.log_values(tree_log(np.full(TAPS, 1e-12)))
+    with pytest.raises(mismatch.MismatchError, match="LSB"):
+        mismatch.tree(values, seen, step)

@@ -27,7 +27,6 @@ def block_values(tag, leaf_extra=np.zeros(TAPS), branch_extra=(0.0, 0.0), group_
     coarse = {f"start_{tag}": 75e-12, f"input_{tag}": 137e-12}
     coarse |= {f"tap{k}_{tag}": 162e-12 + k * 2 * LSB for k in range(TAPS)}
     tree = {f"stop_{tag}": 0.575e-9, f"input_{tag}": 0.665e-9}
-    tree |= {f"tap0_{tag}": 0.155e-9, f"tap15_{tag}": 0.155e-9 + 15 * LSB}
     branch = 0.72e-9 + np.asarray(branch_extra)
     group = 60e-12 + np.asarray(group_extra) + branch[np.arange(4) // 2]
     leaf = 60e-12 + np.asarray(leaf_extra) + group[np.arange(TAPS) // 4]
@@ -86,13 +85,13 @@ def test_level_sigmas_separate_the_tree_levels():
     assert sigmas["branch"] == pytest.approx(np.std(branch, ddof=1))
 
 
-def test_nominal_only_drops_the_mismatch_pass_of_line_and_tree():
-    for deck in ("benches/mm_line.sp", "benches/mm_tree.sp"):
-        text = modelbench.nominal_only((ROOT / deck).read_text())
-        assert "alterparam" not in text
-        assert "_mm " not in text
-        assert text.count("tran 2p") == 1
-        assert "tap0_nom" in text
+@pytest.mark.parametrize("deck, kept", [("benches/mm_line.sp", "tap0_nom"), ("benches/mm_tree.sp", "leaf0_nom")])
+def test_nominal_only_drops_the_mismatch_pass_of_line_and_tree(deck, kept):
+    text = modelbench.nominal_only((ROOT / deck).read_text())
+    assert "alterparam" not in text
+    assert "_mm " not in text
+    assert text.count("tran 2p") == 1
+    assert kept in text
 
 
 def test_nominal_only_runs_one_nominal_pass_of_the_sampler():
