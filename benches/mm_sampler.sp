@@ -36,17 +36,6 @@ RSTP   sps    stp   200
 RSTN   sns    stn   200
 XIN    stp stn dp dn vdd 0 tdc_inbuf
 
-XLINE  dp dn rng iref
-+ tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
-+ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
-+ vdd 0 tdc_delayline
-
-* estimated tap route to the samplers
-XROUTE
-+ tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
-+ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
-+ 0 tdc_taproute
-
 * ----------------------------------------------------------------------------
 * Clock drivers
 * ----------------------------------------------------------------------------
@@ -142,22 +131,12 @@ XCL15  ck15 0 cparasitic c=1.5f
 * Samplers and their output loads
 * ----------------------------------------------------------------------------
 
-XS0    tp0  tn0  ck0  q0  qb0  vdd 0 tdc_sampler
-XS1    tp1  tn1  ck1  q1  qb1  vdd 0 tdc_sampler
-XS2    tp2  tn2  ck2  q2  qb2  vdd 0 tdc_sampler
-XS3    tp3  tn3  ck3  q3  qb3  vdd 0 tdc_sampler
-XS4    tp4  tn4  ck4  q4  qb4  vdd 0 tdc_sampler
-XS5    tp5  tn5  ck5  q5  qb5  vdd 0 tdc_sampler
-XS6    tp6  tn6  ck6  q6  qb6  vdd 0 tdc_sampler
-XS7    tp7  tn7  ck7  q7  qb7  vdd 0 tdc_sampler
-XS8    tp8  tn8  ck8  q8  qb8  vdd 0 tdc_sampler
-XS9    tp9  tn9  ck9  q9  qb9  vdd 0 tdc_sampler
-XS10   tp10 tn10 ck10 q10 qb10 vdd 0 tdc_sampler
-XS11   tp11 tn11 ck11 q11 qb11 vdd 0 tdc_sampler
-XS12   tp12 tn12 ck12 q12 qb12 vdd 0 tdc_sampler
-XS13   tp13 tn13 ck13 q13 qb13 vdd 0 tdc_sampler
-XS14   tp14 tn14 ck14 q14 qb14 vdd 0 tdc_sampler
-XS15   tp15 tn15 ck15 q15 qb15 vdd 0 tdc_sampler
+XCORE  dp dn rng iref
++ ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
++ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
++ vdd 0 tdc_core
 
 XWQ0   q0   0 cparasitic c=5f
 XWQ1   q1   0 cparasitic c=5f
@@ -175,31 +154,15 @@ XWQ12  q12  0 cparasitic c=5f
 XWQ13  q13  0 cparasitic c=5f
 XWQ14  q14  0 cparasitic c=5f
 XWQ15  q15  0 cparasitic c=5f
-XWB0   qb0  0 cparasitic c=5f
-XWB1   qb1  0 cparasitic c=5f
-XWB2   qb2  0 cparasitic c=5f
-XWB3   qb3  0 cparasitic c=5f
-XWB4   qb4  0 cparasitic c=5f
-XWB5   qb5  0 cparasitic c=5f
-XWB6   qb6  0 cparasitic c=5f
-XWB7   qb7  0 cparasitic c=5f
-XWB8   qb8  0 cparasitic c=5f
-XWB9   qb9  0 cparasitic c=5f
-XWB10  qb10 0 cparasitic c=5f
-XWB11  qb11 0 cparasitic c=5f
-XWB12  qb12 0 cparasitic c=5f
-XWB13  qb13 0 cparasitic c=5f
-XWB14  qb14 0 cparasitic c=5f
-XWB15  qb15 0 cparasitic c=5f
 
 .save v(vsrc)
 + v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15)
 + v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15)
 + v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(ck8) v(ck9) v(ck10) v(ck11) v(ck12) v(ck13) v(ck14) v(ck15)
-+ v(xs0.set_n) v(xs1.set_n) v(xs2.set_n) v(xs3.set_n) v(xs4.set_n) v(xs5.set_n) v(xs6.set_n) v(xs7.set_n)
-+ v(xs8.set_n) v(xs9.set_n) v(xs10.set_n) v(xs11.set_n) v(xs12.set_n) v(xs13.set_n) v(xs14.set_n) v(xs15.set_n)
-+ v(xs0.reset_n) v(xs1.reset_n) v(xs2.reset_n) v(xs3.reset_n) v(xs4.reset_n) v(xs5.reset_n) v(xs6.reset_n) v(xs7.reset_n)
-+ v(xs8.reset_n) v(xs9.reset_n) v(xs10.reset_n) v(xs11.reset_n) v(xs12.reset_n) v(xs13.reset_n) v(xs14.reset_n) v(xs15.reset_n)
++ v(xcore.xs0.set_n) v(xcore.xs1.set_n) v(xcore.xs2.set_n) v(xcore.xs3.set_n) v(xcore.xs4.set_n) v(xcore.xs5.set_n) v(xcore.xs6.set_n) v(xcore.xs7.set_n)
++ v(xcore.xs8.set_n) v(xcore.xs9.set_n) v(xcore.xs10.set_n) v(xcore.xs11.set_n) v(xcore.xs12.set_n) v(xcore.xs13.set_n) v(xcore.xs14.set_n) v(xcore.xs15.set_n)
++ v(xcore.xs0.reset_n) v(xcore.xs1.reset_n) v(xcore.xs2.reset_n) v(xcore.xs3.reset_n) v(xcore.xs4.reset_n) v(xcore.xs5.reset_n) v(xcore.xs6.reset_n) v(xcore.xs7.reset_n)
++ v(xcore.xs8.reset_n) v(xcore.xs9.reset_n) v(xcore.xs10.reset_n) v(xcore.xs11.reset_n) v(xcore.xs12.reset_n) v(xcore.xs13.reset_n) v(xcore.xs14.reset_n) v(xcore.xs15.reset_n)
 
 .control
 set num_threads=1
@@ -347,7 +310,7 @@ while pass < 2
       set k = $&n
       meas tran tap$k when v(tp$k)=v(tn$k) cross=1 >> bisection.log
       meas tran pin$k when v(ck$k)=$&half rise=1 >> bisection.log
-      let final$k = v(xs{$k}.set_n)[last] - v(xs{$k}.reset_n)[last]
+      let final$k = v(xcore.xs{$k}.set_n)[last] - v(xcore.xs{$k}.reset_n)[last]
       let n = n + 1
     end
     setplot $store
