@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------------
 """Sign-off command benches of the real-number model.
 
-model   runs the line, tree and sampler mismatch decks with the sample's
-        mismatch and with nominal devices, prints the block sigmas, writes the
-        model's parameters (nominal times) and runs the model's Monte Carlo.
+model   with a mismatch sample, runs the line, tree and sampler decks with the
+        sample's mismatch and with nominal devices, prints the block sigmas,
+        writes the model's parameters (nominal times) and runs the model's
+        Monte Carlo. Without a sample, runs the nominal decks alone and prints
+        the nominal model's DNL over its own fine ramp.
 agree   runs the same decks with nominal devices alone at the corner, sets the
         model from them, and compares its code edges with a whole-converter
         ramp in 4 ps steps at a 2 ps largest time step.
@@ -31,11 +33,13 @@ DECKS = {
     "tree":    ("benches/mm_tree.sp", {}),
     "sampler": ("benches/mm_sampler.sp", {}),
 }
+LONGEST = "sampler"
 SOURCES = ["model/tdc_model.sv", "rtl/tdc_encoder.sv"]
 TRIALS = 2000
 SEED = 7321
 # the model's own ramp, fine enough that its edges are exact to 0.1 ps
 MODEL_STEP_PS = 0.2
+RAMP_DECK = "benches/ramp.sp"
 AGREE_RAMP = {"step": "4p", "tmax": "2p", "njump": "0"}
 # The agree ramp costs about 20 s of CPU a conversion, so it runs in eight
 # segments and starts first in the sign-off run.
@@ -75,10 +79,10 @@ def block_deck(text, header, netlist, overrides):
 
 
 def run_blocks(work, drawn):
-    """Runs the four block decks side by side, each on one thread, and
+    """Runs the block decks, at most two ngspice processes at once, and
     returns the values of each log by deck."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    processes = []
+    started = {}
     for name, (path, overrides) in DECKS.items():
         folder = work / name
         folder.mkdir(parents=True, exist_ok=True)
@@ -86,14 +90,26 @@ def run_blocks(work, drawn):
         if not drawn:
             text = nominal_only(text)
         (folder / "run.sp").write_text(block_deck(text, header, netlist, overrides))
-        log = open(folder / "run.log", "w")
-        processes.append((name, folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                                              stdout=log, stderr=subprocess.STDOUT)))
+        started[name] = folder
+
+    # The sampler deck takes longest, so the short decks run one after
+    # another beside it.
+    def launch(name):
+        log = open(started[name] / "run.log", "w")
+        return log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=started[name],
+                                     stdout=log, stderr=subprocess.STDOUT)
+
+    processes = {LONGEST: launch(LONGEST)}
+    for name in started:
+        if name != LONGEST:
+            processes[name] = launch(name)
+            processes[name][1].wait()
+    processes[LONGEST][1].wait()
+
     failed, found = [], {}
-    for name, folder, log, process in processes:
-        process.wait()
+    for name, (log, process) in processes.items():
         log.close()
-        text = (folder / "run.log").read_text(errors="replace")
+        text = (started[name] / "run.log").read_text(errors="replace")
         problems = ERRORS.findall(text)
         if process.returncode or problems:
             failed.append(f"{name}: exit {process.returncode}, {problems[:2]}")
@@ -168,6 +184,19 @@ def run_vvp(target, *arguments, timeout=600):
     return done.stdout
 
 
+def model_ramp(work, dtlo, dthi):
+    target = compile_bench(work, "benches/tb_model_ramp.sv")
+    output = run_vvp(target, f"+tdc_params={work / 'tdc_model.params'}", f"+dtlo={dtlo * 1e12:.4f}",
+                     f"+dthi={dthi * 1e12:.4f}", f"+step={MODEL_STEP_PS}")
+    rows = re.findall(r"(?m)^\s*([-+0-9.eE]+) (\d+)\s*$", output)
+    expected = int(round((dthi - dtlo) * 1e12 / MODEL_STEP_PS)) + 1
+    if len(rows) != expected:
+        raise BenchError(f"the model's ramp read {len(rows)} conversions, not {expected}")
+    dt = np.array([float(row[0]) for row in rows]) * 1e-12
+    codes = np.array([int(row[1]) for row in rows])
+    return transfer.analyse(dt, codes)
+
+
 # ----------------------------------------------------------------------------
 # model bench
 # ----------------------------------------------------------------------------
@@ -204,7 +233,7 @@ def print_result(result, figure):
     print(f"{figure}_sigma_lsb = {result.sigma / result.lsb:.5f}")
 
 
-def model(work):
+def sample(work):
     found = run_blocks(work, drawn=True)
     cell = mismatch.line(*found["line"])
     skew = mismatch.tree(*found["tree"], cell.lsb)
@@ -248,21 +277,76 @@ def model(work):
     return 0
 
 
+def worst(values):
+    """Index and signed value of the entry of largest magnitude; the first
+    one on a tie."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError("no worst value of an empty or unreadable list")
+    index = int(np.argmax(np.abs(values)))
+    return index, float(values[index])
+
+
+def spread(values):
+    """Largest less smallest of a list of times."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise BenchError("no spread of fewer than two readable values")
+    return float(np.max(values) - np.min(values))
+
+
+def ramp_span():
+    """dtlo and dthi of the ramp deck, with the sign-off conditions laid over them."""
+    values, _ = rampbench.settings(Path(RAMP_DECK).read_text())
+    return rampbench.number(values["dtlo"]), rampbench.number(values["dthi"])
+
+
+def nominal(work):
+    found = run_blocks(work, drawn=False)
+    times = parameters(found, "nom")
+    write_parameters(work / "tdc_model.params", times,
+                     f"nominal block runs at the {os.environ.get('SIGNOFF_CORNER', 'given')} corner")
+    values, seen = found["line"]
+    print(f"lsb_ps = {mismatch.lsb(values, seen) * 1e12:.4f}")
+    print(f"start_insertion_ps = {times['start_insertion']:.3f}")
+    print(f"stop_insertion_ps = {times['stop_insertion']:.3f}")
+    print(f"leaf_spread_ps = {spread(times['leaf']):.3f}")
+    print(f"aperture_spread_ps = {spread(times['aperture']):.3f}")
+
+    result = model_ramp(work, *ramp_span())
+    code, value = worst(result.dnl)
+    print(f"model_lsb_ps = {result.lsb * 1e12:.4f}")
+    print(f"model_offset_ps = {(result.edges[0] - result.lsb) * 1e12:.3f}")
+    print(f"model_code_errors = {result.code_errors}")
+    for k, dnl in enumerate(result.dnl, start=1):
+        print(f"dnl{k}_nominal = {dnl:+.4f}")
+    print(f"dnl_nominal_code = {code + 1}")
+    print(f"dnl_nominal = {abs(value):.4f}")
+    return 0
+
+
+def model(work):
+    # signoff sets no seed for a run without a mismatch sample
+    if os.environ.get("SIGNOFF_SEED", "").strip():
+        return sample(work)
+    return nominal(work)
+
+
 # ----------------------------------------------------------------------------
 # agree bench
 # ----------------------------------------------------------------------------
 
-def model_ramp(work, dtlo, dthi):
-    target = compile_bench(work, "benches/tb_model_ramp.sv")
-    output = run_vvp(target, f"+tdc_params={work / 'tdc_model.params'}", f"+dtlo={dtlo * 1e12:.4f}",
-                     f"+dthi={dthi * 1e12:.4f}", f"+step={MODEL_STEP_PS}")
-    rows = re.findall(r"(?m)^\s*([-+0-9.eE]+) (\d+)\s*$", output)
-    expected = int(round((dthi - dtlo) * 1e12 / MODEL_STEP_PS)) + 1
-    if len(rows) != expected:
-        raise BenchError(f"the model's ramp read {len(rows)} conversions, not {expected}")
-    dt = np.array([float(row[0]) for row in rows]) * 1e-12
-    codes = np.array([int(row[1]) for row in rows])
-    return transfer.analyse(dt, codes)
+def edge_errors(model_edges, ramp_edges, lsb):
+    """Model less transistor code edges, in s: each edge, the offset (mean)
+    and the index of the worst."""
+    model_edges, ramp_edges = np.asarray(model_edges, dtype=float), np.asarray(ramp_edges, dtype=float)
+    if model_edges.size == 0 or model_edges.shape != ramp_edges.shape:
+        raise BenchError(f"{model_edges.size} model edges against {ramp_edges.size} ramp edges")
+    if not (np.all(np.isfinite(model_edges)) and np.all(np.isfinite(ramp_edges)) and lsb > 0):
+        raise BenchError("an edge or the LSB is not a number")
+    error = model_edges - ramp_edges
+    index, _ = worst(error)
+    return error, float(np.mean(error)), index
 
 
 def agree(work):
@@ -274,27 +358,26 @@ def agree(work):
     print(f"stop_insertion_ps = {times['stop_insertion']:.3f}")
 
     # transistor edges, then the model's over the same span
-    text = Path("benches/ramp.sp").read_text()
-    values = rampbench.defaults(text)
-    dtlo, dthi = rampbench.number(values["dtlo"]), rampbench.number(values["dthi"])
-    dt, codes, count, _, _, _, _ = rampbench.simulate("benches/ramp.sp", work / "ramp", AGREE_RAMP, AGREE_SEGMENTS)
+    dtlo, dthi = ramp_span()
+    dt, codes, count, _, _, _, _ = rampbench.simulate(RAMP_DECK, work / "ramp", AGREE_RAMP, AGREE_SEGMENTS)
     transistors = transfer.analyse(dt[:count], codes[:count])
     model_result = model_ramp(work, dtlo, dthi)
 
     lsb = transistors.lsb
-    error = (model_result.edges - transistors.edges) / lsb
+    error, offset, index = edge_errors(model_result.edges, transistors.edges, lsb)
     for k, (ours, theirs, value) in enumerate(zip(model_result.edges, transistors.edges, error), start=1):
         print(f"edge{k}_model_ps = {ours * 1e12:.3f}")
         print(f"edge{k}_ramp_ps = {theirs * 1e12:.3f}")
-        print(f"edge{k}_error_lsb = {value:+.4f}")
-    offset = float(np.mean(model_result.edges - transistors.edges))
+        print(f"edge{k}_error_lsb = {value / lsb:+.4f}")
     print(f"ramp_lsb_ps = {lsb * 1e12:.4f}")
     print(f"model_lsb_ps = {model_result.lsb * 1e12:.4f}")
     print(f"ramp_code_errors = {transistors.code_errors}")
     print(f"offset_error_ps = {offset * 1e12:+.3f}")
     print(f"offset_error_lsb = {offset / lsb:+.4f}")
-    print(f"shape_error_lsb = {float(np.max(np.abs(error - offset / lsb))):.4f}")
-    print(f"edge_error_lsb = {float(np.max(np.abs(error))):.4f}")
+    print(f"shape_error_lsb = {float(np.max(np.abs(error - offset))) / lsb:.4f}")
+    print(f"edge_error_index = {index + 1}")
+    print(f"edge_error_ps = {abs(error[index]) * 1e12:.3f}")
+    print(f"edge_error_lsb = {abs(error[index]) / lsb:.4f}")
     return 0
 
 

@@ -119,3 +119,86 @@ def test_write_parameters_is_read_by_the_model(tmp_path):
     expected = (times["start_insertion"] + np.cumsum(times["delay_fine"]) + times["aperture"]
                 - times["stop_insertion"]) * 1e-12 - leaf
     assert np.all(np.abs(edges - expected[1:]) <= 0.5e-12 + 1e-15)
+
+
+# ----------------------------------------------------------------------------
+# Worst values and edge errors
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.5), (-0.5, 0.3), (0.5, -0.3), (-0.3, 0.5)])
+def test_worst_keeps_sign_in_both_orders(first, second):
+    values = np.zeros(14)
+    values[2], values[9] = first, second
+    index, value = modelbench.worst(values)
+    expected = 2 if abs(first) > abs(second) else 9
+    assert index == expected
+    assert value == (first if expected == 2 else second)
+
+
+@pytest.mark.parametrize("values", [[], [0.1, float("nan")], [0.1, float("inf")]])
+def test_worst_of_unreadable_list_fails(values):
+    with pytest.raises(modelbench.BenchError):
+        modelbench.worst(values)
+
+
+def test_spread_of_known_leaves():
+    leaves = np.full(TAPS, 180.5)
+    leaves[5], leaves[12] = 183.0, 179.0
+    assert modelbench.spread(leaves) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("values", [[180.0], [180.0, float("nan")]])
+def test_spread_of_unreadable_list_fails(values):
+    with pytest.raises(modelbench.BenchError):
+        modelbench.spread(values)
+
+
+@pytest.mark.parametrize("late, early", [(3, 11), (11, 3)])
+def test_edge_errors_give_offset_and_worst_in_both_orders(late, early):
+    ramp = -150e-12 + LSB * np.arange(15)
+    model = ramp - 2e-12
+    model[late] += 9e-12
+    model[early] -= 5e-12
+    error, offset, index = modelbench.edge_errors(model, ramp, LSB)
+    assert error[late] == pytest.approx(7e-12)
+    assert offset == pytest.approx((-2e-12 * 15 + 9e-12 - 5e-12) / 15)
+    assert index == late
+
+
+def test_edge_errors_pick_the_early_edge_when_it_is_worse():
+    ramp = -150e-12 + LSB * np.arange(15)
+    model = ramp.copy()
+    model[4] += 3e-12
+    model[8] -= 6e-12
+    _, _, index = modelbench.edge_errors(model, ramp, LSB)
+    assert index == 8
+
+
+@pytest.mark.parametrize("model, ramp, lsb", [
+    (np.zeros(15), np.zeros(14), LSB),
+    (np.array([]), np.array([]), LSB),
+    (np.r_[np.zeros(14), np.nan], np.zeros(15), LSB),
+    (np.zeros(15), np.zeros(15), 0.0),
+])
+def test_edge_errors_of_unmatched_or_garbled_edges_fail(model, ramp, lsb):
+    with pytest.raises(modelbench.BenchError):
+        modelbench.edge_errors(model, ramp, lsb)
+
+
+# ----------------------------------------------------------------------------
+# Sample or nominal run
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("seed, expected", [("", "nominal"), (" ", "nominal"), ("2", "sample")])
+def test_model_runs_nominal_without_a_seed(monkeypatch, tmp_path, seed, expected):
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    monkeypatch.setattr(modelbench, "nominal", lambda work: "nominal")
+    monkeypatch.setattr(modelbench, "sample", lambda work: "sample")
+    assert modelbench.model(tmp_path) == expected
+
+
+def test_model_runs_nominal_when_no_seed_is_set(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.setattr(modelbench, "nominal", lambda work: "nominal")
+    monkeypatch.setattr(modelbench, "sample", lambda work: "sample")
+    assert modelbench.model(tmp_path) == "nominal"
