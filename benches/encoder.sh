@@ -40,12 +40,13 @@ EOF
 # ----------------------------------------------------------------------------
 
 # Always from the sources, because a planted fault patches the RTL in a copy
-# of the project
-sources=(rtl/tdc_encoder.sv model/tdc_model.sv)
+# of the project. The order is the one that the datasheet gives to users.
+sources=(model/tdc_model.sv rtl/tdc_encoder.sv)
 limit=300
 
 run() {
     local bench="$1"
+    shift
     local status=0
 
     if ! iverilog -g2012 -Wall -s "$bench" -o "$work/$bench.vvp" "${sources[@]}" "benches/$bench.sv" \
@@ -55,7 +56,7 @@ run() {
         exit 1
     fi
 
-    timeout "$limit" vvp -n "$work/$bench.vvp" +tdc_params="$params" > "$work/$bench.log" 2>&1 || status=$?
+    timeout "$limit" vvp -n "$work/$bench.vvp" "$@" > "$work/$bench.log" 2>&1 || status=$?
     if [[ "$status" -ne 0 ]]; then
         tail -n 20 "$work/$bench.log" >&2
         if [[ "$status" -eq 124 ]]; then
@@ -81,7 +82,9 @@ figure() {
     echo "${BASH_REMATCH[1]}"
 }
 
-run tb_encoder
+# The reset test runs on the model's default parameter file, so a default
+# that cannot be opened stops it.
+run tb_encoder +tdc_params="$params"
 run tb_encoder_reset
 
 failures="$(figure "$work/tb_encoder.log" failures)"

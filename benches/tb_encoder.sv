@@ -7,10 +7,10 @@ module tb_encoder;
 
     localparam real PERIOD    = 4000.0;
     localparam real WIDTH     = 500.0;    // STOP pulse
-    localparam real READ      = 1000.0;   // code read, after the rising edge
+    localparam real READ      = 1000.0;   // register read, after the rising edge
     localparam real GUARD     = 0.5;      // least distance of dt from an edge
     localparam real MARGIN    = 50.0;     // latches settled ahead of capture
-    localparam int  READ_EDGE = 2;        // rising edges from START to read
+    localparam int  READ_EDGE = 3;        // rising edges from START to read
     localparam int  REPORT    = 20;
 
     logic       start = 1'b0;
@@ -19,6 +19,8 @@ module tb_encoder;
     logic       clk   = 1'b0;
     logic       rst_n = 1'b0;
     logic [3:0] code;
+    logic [3:0] loop_code;
+    logic [3:0] corner_code;
 
     tdc_model dut (
         .start (start),
@@ -29,13 +31,26 @@ module tb_encoder;
         .code  (code)
     );
 
+    // An instance given its own parameter file keeps it under the plusarg
+    tdc_model #(.PARAMS("model/params/ss_cold.params")) corner (
+        .start (start),
+        .stop  (stop),
+        .rng   (rng),
+        .clk   (clk),
+        .rst_n (rst_n),
+        .code  (corner_code)
+    );
+
     int    checks   = 0;
     int    failures = 0;
     int    skipped  = 0;
     int    printed  = 0;
     int    next_slot;
-    real   released;
     string label;
+
+    // Intervals with rst_n low, the last one open until its release
+    real   low_from [$];
+    real   low_to   [$];
 
     // Conversions waiting for their read
     int    pending_slot  [$];
@@ -60,6 +75,11 @@ module tb_encoder;
             #(PERIOD / 2);
         end
     end
+
+    // A loop filter register on clk, as a PLL would take the code. Conversion
+    // n must reach it on rising edge n + 3, the latency that the datasheet
+    // states.
+    always @(posedge clk) loop_code <= code;
 
     // ------------------------------------------------------------------------
     // Reference
@@ -206,8 +226,14 @@ module tb_encoder;
         return count;
     endfunction
 
-    // Expect 0 while rst_n is low and for every conversion captured before
-    // its release
+    function automatic bit reset_within(input real from, input real to);
+        for (int j = 0; j < low_from.size(); j++)
+            if (low_from[j] <= to && low_to[j] >= from) return 1'b1;
+        return 1'b0;
+    endfunction
+
+    // Expect 0 where rst_n was low at any time from the capture of the
+    // conversion to the rising edge on which the register takes it
     task automatic read(input int slot);
         int expected;
         int unknown;
@@ -220,14 +246,14 @@ module tb_encoder;
         if (pending_slot.size() == 0 || pending_slot[0] != slot) return;
 
         expected = pending_code[0];
-        if (rst_n !== 1'b1 || released >= slot * PERIOD + PERIOD / 2.0) expected = 0;
-        unknown = unknown_bits(code);
+        if (reset_within(slot * PERIOD + PERIOD / 2.0, (slot + READ_EDGE) * PERIOD)) expected = 0;
+        unknown = unknown_bits(loop_code);
 
         checks++;
-        if (unknown > 0 || code != expected) begin
+        if (unknown > 0 || loop_code != expected) begin
             failures += (unknown > 0) ? unknown : 1;
-            report($sformatf("%s: slot %0d dt %.3f ps range %0d expected %0d, code %b",
-                             pending_label[0], slot, pending_dt[0], pending_range[0], expected, code));
+            report($sformatf("%s: slot %0d dt %.3f ps range %0d expected %0d, register %b",
+                             pending_label[0], slot, pending_dt[0], pending_range[0], expected, loop_code));
         end
         drop();
     endtask
@@ -320,9 +346,11 @@ module tb_encoder;
     task automatic reset_pulse(input real low_at, input real high_at);
         #(low_at - $realtime);
         rst_n = 1'b0;
+        low_from.push_back($realtime);
+        low_to.push_back(1.0e30);
         #(high_at - $realtime);
-        rst_n    = 1'b1;
-        released = $realtime;
+        rst_n = 1'b1;
+        low_to[low_to.size() - 1] = $realtime;
     endtask
 
     // ------------------------------------------------------------------------
@@ -336,10 +364,14 @@ module tb_encoder;
         real         limit;
 
         // Reset released ahead of the first capture
-        released  = 2.25 * PERIOD;
         next_slot = 3;
-        #(released);
-        rst_n = 1'b1;
+        reset_pulse(0.0, 2.25 * PERIOD);
+
+        checks++;
+        if (corner.stop_insertion == dut.stop_insertion) begin
+            failures++;
+            report("parameters: an instance with its own PARAMS took the plusarg's file");
+        end
 
         for (int range = 0; range < 2; range++) begin
             label = $sformatf("ramp range %0d", range);

@@ -27,11 +27,19 @@
 //
 // Each latch takes its new value "latch" ps after its clock, or at the
 // decision instant if that is later. The latches start at 0; the real ones
-// power up in either state. A range change takes effect at the next STOP,
-// while the bias of the transistors settles within two conversions.
+// power up in either state. rng is read at each rising STOP edge and holds
+// for that conversion, while the bias of the transistors settles within two
+// conversions.
+//
+// The times come from the file named by PARAMS, relative to the folder that
+// the simulator runs in. An instance that leaves PARAMS at its default takes
+// the file of the plusarg +tdc_params=FILE where one is given, so one
+// plusarg sets every such instance; an instance given any other PARAMS keeps
+// its own file. Model, encoder and their co-simulation wrapper share one
+// timescale, 1ps/1fs.
 
 module tdc_model #(
-    parameter string PARAMS = "build/model/tdc_model.params"
+    parameter string PARAMS = "model/params/tt.params"
 ) (
     input  logic       start,
     input  logic       stop,
@@ -130,9 +138,14 @@ module tdc_model #(
         return reach[range][k] + aperture[k] - stop_insertion - leaf[k];
     endfunction
 
+    // Icarus cannot compare string parameters of unequal length, so both
+    // are copied to string variables first.
     initial begin
         string path;
-        if (!$value$plusargs("tdc_params=%s", path)) path = PARAMS;
+        string fallback;
+        path     = PARAMS;
+        fallback = "model/params/tt.params";
+        if (path == fallback) void'($value$plusargs("tdc_params=%s", path));
         load(path);
     end
 

@@ -1,11 +1,12 @@
 // ----------------------------------------------------------------------------
 // tdc_encoder.sv    Bubble-correcting thermometer-to-binary encoder
 // ----------------------------------------------------------------------------
-`timescale 1ps/1ps
+`timescale 1ps/1fs
 
-// Latency: therm is captured on a falling edge of clk and code follows the
-// second rising edge after it, so a conversion started on rising edge n
-// (START in phase with clk) reads out after rising edge n + 2, 2.5 cycles.
+// Latency: therm is captured on the falling edge after rising edge n (START
+// in phase with clk), retimed on rising edge n + 1 and registered as code on
+// rising edge n + 2, so a register clocked by clk takes conversion n on
+// rising edge n + 3.
 
 module tdc_encoder (
     input  logic        clk,

@@ -1,7 +1,7 @@
 // ----------------------------------------------------------------------------
 // tdc_encoder_cosim.sv    Encoder wrapper for ngspice d_cosim
 // ----------------------------------------------------------------------------
-`timescale 1ps/1ps
+`timescale 1ps/1fs
 
 // d_cosim maps each port vector onto the instance list most significant bit
 // first, so the input list reads rst_n, clk, t15 down to t0 and the output

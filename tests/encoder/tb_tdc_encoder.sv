@@ -1,7 +1,7 @@
 // ----------------------------------------------------------------------------
 // tb_tdc_encoder.sv    Self-checking testbench for the TDC encoder
 // ----------------------------------------------------------------------------
-`timescale 1ps/1ps
+`timescale 1ps/1fs
 
 module tb_tdc_encoder;
 
