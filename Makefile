@@ -63,14 +63,13 @@ signoff: setup rtl layout
 	echo; cat build/signoff-tdc_delayline.log; \
 	exit $$((tdc > core ? tdc : core))
 
-# One fine-range ramp at 250 MS/s at tt, about 15 minutes. The overrides give
-# every ramp row the same conditions, so the early-STOP and 500 MS/s variants
-# collapse into this one run.
-DTLO := $(shell sed -n 's/^\.param dtlo=//p' benches/ramp.sp)
-DTHI := $(shell sed -n 's/^\.param dthi=//p' benches/ramp.sp)
+# One fine-range ramp at 250 MS/s at tt, about 15 minutes, in a configuration
+# of its own that holds that run alone. SIMFLAGS=--schematic runs it before
+# the core is drawn.
+SIMFLAGS ?=
 
 ramp-tt: setup rtl layout
-	$(SIGNOFF) sim $(CONFIG) ramp --corner tt --at fs_mhz=250 --at rngv=0 --at step=2p --at dtlo=$(DTLO) --at dthi=$(DTHI)
+	$(SIGNOFF) sim benches/ramp_tt.toml ramp --corner tt $(SIMFLAGS)
 
 clean:
 	rm -rf build

@@ -138,7 +138,11 @@ the measurement code, the layout script and the tests import (numpy, scipy,
 pytest, matplotlib and klayout), and the two commands below call it.
 
 Draw the core and run one fine-range ramp at 250 MS/s at the typical corner
-(about 15 minutes on four cores), printing its figures:
+(about 15 minutes on four cores), printing its figures and its rows (code
+errors, DNL, power and jump errors against the specification's limits). It
+runs the configuration `benches/ramp_tt.toml`, which holds that one run, and
+exits with 0 when its rows are met. `make ramp-tt SIMFLAGS=--schematic` runs
+the core from its schematic.
 
     make ramp-tt
 
