@@ -967,6 +967,61 @@ earlier in model and transistors alike and gave an offset error of -5.9 ps
 ci-4c45941 (section 4.2) gave the same figures.
 
 
+8.4 Nominal model row and the slipped driver
+--------------------------------------------
+
+The slipped-driver fault was caught on dnl_3sigma_model, which reran the
+model bench at nine corner-samples and took 28 minutes of sign-off run
+ci-4c45941 (section 4.2). It is now aimed at the own row
+dnl_nominal_model, which needs one model run at tt without a mismatch
+sample. The sign-off command sets an empty ``SIGNOFF_SEED`` for such a run
+and leaves the kit's mismatch sections out of its header. The model bench
+then runs the four block decks with the mismatch pass taken out, writes the
+model's parameters from them and reads the DNL from the model's own fine
+ramp in 0.2 ps steps over the span of the ramp deck. The row holds the worst
+\|DNL\| to 0.2 LSB. A run with a sample does as before and prints no
+dnl_nominal.
+
+The block decks now instantiate tdc_core and load each block as the
+converter does. The line deck holds the core's clock pins low, so the taps
+see the samplers in precharge while the edge runs down the line. The tree
+deck drives the core's clock pins with START held low, so the line is idle
+and the samplers resolve settled taps; the LSB that scales its skew comes
+from the line deck of the same sample. The bench starts the sampler deck
+and runs the three short decks one after another beside it, so one model
+run uses two ngspice processes.
+
+The figures below come from
+``signoff sim signoff/tdc.toml model --corner tt --schematic --samples 0``
+on the work tree and on a scratch copy with
+``tests/faults/driver_slip.patch`` applied (``patch -p1``). The core was
+simulated from its schematic, because its layout is not drawn yet, so the
+block times are schematic and the DNL is the model's.
+
+==================================  ==================  ==================
+Figure                              Clean               Slipped driver
+==================================  ==================  ==================
+Fine LSB, line deck                 27.79 ps            27.79 ps
+START and STOP insertion            120.3, 138.5 ps     120.3, 138.5 ps
+Spread of the leaf arrivals         0.001 ps            73.5 ps
+Model LSB                           27.86 ps            27.36 ps
+Model offset t0                     -212.0 ps           -204.7 ps
+Model code errors                   0                   2
+dnl_nominal (worst code)            0.024 LSB (1)       2.458 LSB (7)
+Wall time of the run                99 s                91 s
+==================================  ==================  ==================
+
+The NMOS of the group 1 driver at 2 um delays leaves 4 to 7 by 73 ps, which
+is 2.6 LSB at the shorter LSB of the core, so code edges 4 to 7 fall below
+edges 2 and 3. Codes 2 and 4 vanish and code 7 spans 3.5 LSB. The fault
+run fails the row by a factor of 12 and costs one model run of about
+1.5 minutes instead of nine. The clean figure is close to the resolution of
+the model's ramp (0.2 ps, about 0.014 LSB of DNL at this LSB). A group of
+four leaves late by x moves its first edge down and widens its last code by
+x, so the row fails for a systematic group skew above about 0.2 LSB, 5.6 ps
+at this LSB.
+
+
 9. Encoder bench and flow
 =========================
 
@@ -978,8 +1033,9 @@ and CLK at 250 MHz and one STOP a conversion, and works out each expected
 code from the model's own edges (``code_edge``): bit k is the level of the
 START clock at dt - e[k] in the range of that conversion, and a reference
 decode written in the bench (majority of each bit with its neighbours, tap 0
-uncorrected, first zero) gives the code, read at the fixed latency a quarter
-period after rising edge n + 2. The cases are a ramp in 1 ps steps in both
+uncorrected, first zero) gives the code, which a register clocked by clk
+(``loop_code``, as a loop filter would take it) must hold a quarter period
+after rising edge n + 3. The cases are a ramp in 1 ps steps in both
 ranges, jumps both ways, a single bubble at every position 1 to 15 in both
 ranges (each made by moving one aperture time of the model so that bit k
 flips 0.4 LSB after bit k + 1), bubbles at tap 0, early STOPs from -1.7 to
@@ -1023,3 +1079,40 @@ setup slack at 500 MHz (the code output path at the slow corner), in about
 75 s. Sign-off run ci-4c45941 gave the same figures. The platform's slow and fast Liberty are at 1.08 V, 125 C and 1.32 V,
 -40 C, wider than the specification's corners, and are the only views of
 these cells on this machine.
+
+9.3 Latency as a register sees it, and the timescale
+----------------------------------------------------
+
+The encoder registers the code on rising edge n + 2 for a conversion whose
+START is on rising edge n, so a loop filter register clocked by clk takes
+it on rising edge n + 3, three periods after START. The earlier figure of
+2.5 periods counted to the instant at which code changes and did not say
+which edge a register uses. The encoder bench now reads ``loop_code``, a
+register on clk, a quarter period after rising edge n + 3, and expects 0
+where rst_n was low at any time from the capture of the conversion to that
+edge. In scratch copies a read on rising edge n + 2 gave 254 failures and
+on rising edge n + 4 gave 250, so the bench holds the latency exactly.
+
+The model, the encoder and its co-simulation wrapper now share the
+timescale 1ps/1fs, as do every bench and the encoder's own test. A loop
+bench with no timescale of its own, compiled after them in the order
+``model/tdc_model.sv rtl/tdc_encoder.sv`` and then the bench, takes
+1ps/1fs, which Icarus reports as an inherited timescale. With the encoder at
+1ps/1ps before, such a bench rounded a DCO's half-periods to whole
+picoseconds.
+
+The model's parameter file now defaults to ``model/params/tt.params``,
+relative to the folder in which the simulator runs. The plusarg
+``+tdc_params=FILE`` applies only to instances that leave PARAMS at that
+default, and an instance given another PARAMS keeps its own file. The
+encoder bench holds a second model instance with the ss_cold file and
+checks that the plusarg leaves it alone, and ``benches/encoder.sh`` runs the
+reset test without the plusarg. In scratch copies a model in which the
+plusarg overrode every instance gave 1 failure, and a work tree without
+``model/params/tt.params`` stopped the reset test at time 0.
+
+``bash benches/encoder.sh`` on the work tree (model and encoder RTL in
+Icarus) gave 0 failures in 2662 checks (35 points skipped) and 0 unknown
+bits in 234 checks, and ``bash tests/encoder/run_encoder_test.sh`` (encoder
+RTL alone) passed 746 checks. The planted majority-window fault still gave
+32 failures.
