@@ -202,3 +202,15 @@ def test_model_runs_nominal_when_no_seed_is_set(monkeypatch, tmp_path):
     monkeypatch.setattr(modelbench, "nominal", lambda work: "nominal")
     monkeypatch.setattr(modelbench, "sample", lambda work: "sample")
     assert modelbench.model(tmp_path) == "nominal"
+
+
+def test_ramp_span_follows_the_ramp_deck(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.delenv("SIGNOFF_DTLO", raising=False)
+    monkeypatch.delenv("SIGNOFF_DTHI", raising=False)
+    values = modelbench.rampbench.defaults((ROOT / modelbench.RAMP_DECK).read_text())
+    low, high = modelbench.ramp_span()
+    assert low == pytest.approx(modelbench.rampbench.number(values["dtlo"]))
+    assert high == pytest.approx(modelbench.rampbench.number(values["dthi"]))
+    monkeypatch.setenv("SIGNOFF_DTLO", "-250p")
+    assert modelbench.ramp_span() == pytest.approx((-250e-12, high))
