@@ -76,9 +76,8 @@ module tb_encoder;
         end
     end
 
-    // A loop filter register on clk, as a PLL would take the code. Conversion
-    // n must reach it on rising edge n + 3, the latency that the datasheet
-    // states.
+    // Loop filter register, as a PLL takes the code. Conversion n must reach
+    // it on rising edge n + 3.
     always @(posedge clk) loop_code <= code;
 
     // ------------------------------------------------------------------------
