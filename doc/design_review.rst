@@ -6,10 +6,14 @@ The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases through it by hand. A second reading of the plan and
 the specification added cases S1 and S2. The first cut was then read as a
 design review together with the plan for the drawn core, the model and the
-flow, which added cases R8 to R12 and F1 to F5. The table below keeps each fault
-that held, its severity, the fix, and the test or run that covers it. Where
-the part is not built yet, the row says so and the item stands in
-``signoff/pending``.
+flow, which added cases R8 to R12 and F1 to F5. The converter as signed off,
+with its drawn line, model, encoder flow and datasheet, was read again in the
+same way, which added R13 to R25, and the plan for the next step (the core
+redrawn with its samplers under the taps, and the cell and bias redesigned
+for headroom) was reviewed by a fresh reader, which added F6 to F10. The
+table below keeps each fault that held, its severity, the fix, and the test
+or run that covers it. Where the part is not built yet, the row says so and
+the item stands in ``signoff/pending``.
 
 1. Findings
 ===========
@@ -188,10 +192,12 @@ the part is not built yet, the row says so and the item stands in
      - With the tap-route estimate only in ``tdc_analog``, the ``dline``
        bench and the model see a lighter line than the converter.
      - high
-     - One load block, ``tdc_taproute``, instantiated by ``tdc_analog``, the
-       ``dline`` bench and the mismatch benches.
-     - ``cells/tdc_taproute.spice``; the ``dline`` LSB against the ramp LSB
-       in the design notes (section 4).
+     - The route from tap to sampler is drawn in the core, ``tdc_core``, and
+       extracted with it, and the estimate is deleted (R14). ``tdc_analog``,
+       the ``dline`` deck and the model's block decks all instantiate the
+       same core, so no bench sees a lighter line than the converter.
+     - The ``dline`` LSB against the ramp LSB at each corner, both on the
+       extracted core, in the design notes (section 4).
    * - F3
      - More LSB from the drawn wiring moves edge 15 past the fixed ramp
        span, so the ramp gives no figures.
@@ -204,16 +210,235 @@ the part is not built yet, the row says so and the item stands in
      - Paired tp and tn wiring couples twice, and the wiring budget per tap
        side is a few fF.
      - medium
-     - tp and tn leave 2.3 um apart on Metal2 and jump on Metal3 tracks 1 um
-       apart. The extracted wiring is 2.76 fF (tp) and 2.17 fF (tn) a tap,
-       coupling counted twice, equal on every tap within 0.03 fF.
-     - Bench ``tapcap`` (own row tap_wiring_spread) in
-       ``signoff/tdc_delayline.toml``; lsb_fine on the extraction.
+     - Each sampler is drawn directly under its tap, so the tap wiring is a
+       short vertical Metal2 run of the same length on every tap. tp and tn
+       run at least 1 um apart, and no tap crosses its partner. The budget
+       is set against the LSB at ss_cold and at ss, 1.08 V, 105 C (R14).
+     - Bench ``tapcap`` on the extracted core (own rows tap_wiring and
+       tap_wiring_spread) in ``signoff/tdc_core.toml``; lsb_fine on the
+       extraction at four corners.
    * - F5
      - No single size slip in one delay cell fails the model's 3 sigma DNL.
      - medium
      - The slipped-driver fault goes in the STOP tree, which stays
        schematic.
-     - Fault ``tests/faults/driver_slip.patch`` (group 1 NMOS at 2 um) on
-       spec:dnl_3sigma_model at every corner; 2.04 and 2.08 LSB at tt in a
-       scratch run (design notes, section 8.2).
+     - Fault ``tests/faults/driver_slip.patch`` (group 1 NMOS at 2 um), now
+       aimed at spec:dnl_nominal_model (F9).
+   * - R13
+     - On the extracted line the taps cross 0.17 to 0.19 V below the supply
+       at the slow conditions, with vbp at 0.12 V, so the bias mirror, the
+       loads and the tail are in triode there. The slope at the crossing
+       falls from 16.4 mV/ps at tt to 5.7 mV/ps at ss, 1.08 V, 105 C, which
+       gives the slow-hot LSB miss, the spread of the ratio and the mismatch
+       misses at ss_cold.
+     - high
+     - The cell and bias are redesigned for headroom. At every corner and at
+       ss, 1.08 V, 105 C the crossing common mode must lie between 0.35 and
+       0.65 of the supply, the differential slope at the crossing must be at
+       least 12 mV/ps, every current source and the bias mirror must be in
+       saturation at the crossing, and the fixed part of the fine delay must
+       be at most 25 % of the fine LSB. The redesigned cell is not signed
+       off yet.
+     - Own rows on the crossing common mode and the slope of every tap in
+       the ``dline`` bench, at every corner and at slow-hot. ``dline`` also
+       prints the fixed part from its fit of the delay against 1/IREF at 18,
+       20 and 22 uA.
+   * - R14
+     - The 2 fF route estimate and 2.2 to 2.8 fF of drawn tap wiring, at
+       about 4 ps a femtofarad, are about 17 ps of the 42.5 ps fine LSB at
+       ss_cold, some 40 % of the tap load.
+     - high
+     - The samplers are drawn under their taps in one core, ``tdc_core``,
+       and the route estimate ``tdc_taproute`` is deleted. Tap wiring is held
+       to 1.0 fF a side, with the coupling to the partner counted twice.
+     - Bench ``tapcap`` on the extracted core (own rows tap_wiring and
+       tap_wiring_spread); lsb_fine of ``signoff/tdc_core.toml`` at tt,
+       ss_cold, ff_hot and ss_hot.
+   * - R15
+     - The fine LSB is 40.6 ps at tt and the coarse 82 ps, against the
+       specification's nominal of about 30 and 60 ps, and a loop's in-band
+       quantisation noise grows as the square of the LSB (2.6 dB). The
+       datasheet called the centre about 40 ps without saying that it
+       departs from the nominal.
+     - medium
+     - The design centre at tt is 26 to 34 ps fine and 52 to 68 ps coarse,
+       with the fine LSB at most 42 ps at ss, 1.08 V, 105 C. It is an aim
+       and not a locked row, and it gives way to every locked row and to the
+       model's DNL (F8). The datasheet gives the specification's nominal
+       beside the measured LSB.
+     - ``dline`` at tt; the datasheet's LSB table.
+   * - R16
+     - The drawn line's locked rows held lsb_fine at tt, ss_cold and ff_hot
+       only, so its configuration gave SIGNOFF PASS while the fine LSB was
+       47.8 ps against 45 ps at ss, 1.08 V, 105 C, inside the
+       specification's ranges.
+     - high
+     - The core's locked limits add a fourth corner, ss_hot (ss, 1.08 V,
+       105 C, wcs passives), and replace those of the drawn line.
+     - lsb_fine of ``signoff/tdc_core.toml`` at tt, ss_cold, ff_hot and
+       ss_hot.
+   * - R17
+     - The whole sign-off run took 106.5 of its 120 minutes, much of it in
+       the slipped-driver fault, which reran the model bench at nine
+       corner-samples. Any added extraction or bench would push it past the
+       limit.
+     - high
+     - The slipped driver is aimed at a row of one model run (F9), the
+       shorter LSB cuts the ramp conversions, and fewer warm-up conversions
+       are run. The target is 80 minutes with no row or corner dropped.
+     - Per-check times of the first whole run on ``tdc_core`` in the design
+       notes (section 4).
+   * - R18
+     - The LSB sets the phase-detector gain of the PLL and follows the
+       reference current, but the datasheet gave no LSB against iref, so a
+       user could not budget the gain for a reference tolerance of a few
+       percent.
+     - medium
+     - The datasheet gives the fine and coarse LSB and the ratio at iref of
+       18, 20 and 22 uA at tt.
+     - The datasheet's table of LSB against iref, from the ``dline`` runs
+       named beside it.
+   * - R19
+     - The plan claimed that 10 mV of sampler offset moves the decision by
+       well under 1 ps. At the measured slopes it is 0.6 ps at tt and 1.4 to
+       1.8 ps at the slow conditions, and the input-referred sampler offset
+       is near 33 mV.
+     - low
+     - Claim corrected. The sampler is resized against the redesigned
+       slope, for about 10 mV input-referred, which the aperture share needs
+       at 12 mV/ps and a 33 ps LSB.
+     - Own row mismatch_aperture at every corner. The model bench prints the
+       sampler's input-referred offset in mV beside the aperture sigma.
+   * - R20
+     - A loop bench with no timescale of its own, compiled in the documented
+       order, took the encoder's 1ps/1ps, so a DCO's half-periods rounded to
+       1 ps and the loop never locked. The datasheet gave no timescale.
+     - medium
+     - The model, the encoder and its co-simulation wrapper share 1ps/1fs,
+       and the datasheet gives the timescale and the compile order
+       (section 3.5).
+     - The encoder bench and reset test are compiled in the documented
+       order. A bench without a timescale, compiled after the model and the
+       encoder, takes 1ps/1fs (design notes, section 9.3).
+   * - R21
+     - The latency was given as 2.5 periods, with the code valid at the next
+       rising edge. A loop filter clocked by clk takes conversion n on rising
+       edge n + 3, so a loop designed on 2.5 periods has the wrong delay in
+       its phase margin.
+     - medium
+     - The datasheet gives the latency as a register clocked by clk sees it,
+       three periods.
+     - The encoder bench's latency check: a register on clk (``loop_code``)
+       read after rising edge n + 3 must hold the expected code. Scratch
+       copies that read on edge n + 2 or n + 4 gave 254 and 250 failures
+       (``bash benches/encoder.sh``, model and RTL in Icarus, design notes
+       section 9.3).
+   * - R22
+     - The model's default parameter file was not in the repository, so a
+       run without the plusarg stopped at time 0. The plusarg replaced
+       PARAMS of every instance, so two instances could not take two
+       corners.
+     - low
+     - PARAMS defaults to ``model/params/tt.params``, and an instance given
+       its own PARAMS keeps it against ``+tdc_params``.
+     - The encoder bench runs the reset test on the model without the
+       plusarg, and holds a second model instance on the ss_cold file that
+       the plusarg must leave alone.
+   * - R23
+     - t0 differs by range (about -202 ps fine and -162 ps coarse at tt in
+       the model), while the datasheet called it a constant and gave neither
+       the coarse t0 nor the instant at which rng is read. A loop that
+       switches from coarse to fine sees its lock point move by 330 to
+       460 ps.
+     - low
+     - The datasheet gives t0 per range and corner, the coarse code nearest
+       the fine lock point, and the instant at which rng is read (each rising
+       STOP edge, held for that conversion).
+     - The datasheet's table of t0 per range, from the runs named beside it;
+       datasheet section 3.3.
+   * - R24
+     - A STOP after the capture window (about 1.5 ns after START at tt and
+       1.4 ns at ss_cold) reads the previous conversion's code, which was
+       not documented, so code 0 means both early and very late.
+     - low
+     - The datasheet states the stale code and gives the end of the window
+       at each corner. A late flag is later work.
+     - The datasheet's table of the capture window per corner; datasheet
+       section 3.2.
+   * - R25
+     - ``make ramp-tt`` exited with an error on a good design and printed
+       rows under conditions it had not run (function_500 and jumps_500 met
+       at 250 MS/s, early_stop missed with 342 nonzero codes), because its
+       overrides collapsed every ramp variant onto one run.
+     - medium
+     - ``make ramp-tt`` runs a configuration of its own,
+       ``benches/ramp_tt.toml``, which holds one fine-range ramp at 250 MS/s
+       at tt and the rows of that run alone, and exits with 0 when they are
+       met.
+     - ``make ramp-tt`` on a fresh clone.
+   * - F6
+     - With every source in saturation, the range ratio is about
+       f + (1 - f) times the count ratio, where f is the fixed part of the
+       fine delay. The count ratio 8/3 then gives 2.25 to 2.50 for f of 25
+       to 10 %, out of range, and ss_cold already shows it (f = 26 %, ratio
+       2.145).
+     - high
+     - The count ratio is chosen from the measured fixed part, near 2.2
+       (for example 5 fine and 11 coarse units), which holds 1.85 to 2.15
+       for f of 10 to 25 %. The range-pin fault is redone on the new counts.
+     - The fixed part from the ``dline`` fit at 18, 20 and 22 uA in both
+       ranges, printed beside lsb_ratio at every corner and at slow-hot;
+       fault range_pin_inverted on spec:lsb_ratio.
+   * - F7
+     - The model's edge error is a time. The worst edge, 0.195 LSB at
+       40.6 ps, is 7.9 ps with an offset of -5.9 ps, which becomes 0.26 LSB
+       at 30 ps against the limit of 0.25, and a larger sampler pair on
+       lighter taps makes it worse.
+     - high
+     - The edge error is budgeted at 6 ps at tt. The block decks that set
+       the model load the line, tree and samplers as the converter does, or
+       the difference becomes a model parameter.
+     - ``agree`` at tt on the new core (row model_edges), printing the worst
+       edge error and the offset error in ps and in LSB.
+   * - F8
+     - Drawing the samplers under the taps saves 13 to 15 ps of LSB at
+       ss_cold, but the 30 ps centre, a wider cell pair for headroom, wider
+       loads and a larger sampler pair for the aperture share need about
+       36 ps. Closing the gap with current takes about twice the line
+       current, about 8 mW at tt.
+     - high
+     - A per-side ledger of tap capacitance against the LSB at ss_cold and
+       slow-hot, with the centre as the variable, sets the sizes before the
+       core is drawn. The order of precedence is every locked row at every
+       corner, then the model's DNL at 3 sigma, the centre and the own
+       mismatch shares. A share out of reach at the chosen centre stays
+       listed with the ledger as its analysis.
+     - The ledger in the design notes; ``dline`` slope and LSB, the
+       sampler's offset and input capacitance at ss_cold and slow-hot,
+       ``tapcap``, and the ramp's power at tt.
+   * - F9
+     - With the slipped driver aimed at a tree bench, no circuit fault would
+       move a figure of the model, and aiming it back at dnl_3sigma_model
+       costs nine model runs.
+     - medium
+     - Own row dnl_nominal_model at tt, the worst \|DNL\| of the model set
+       from nominal block runs (one model run, at most 0.2 LSB), with the
+       slipped driver aimed at it.
+     - Fault ``tests/faults/driver_slip.patch`` on spec:dnl_nominal_model.
+       With the core simulated from its schematic, the model gave 0.024 LSB
+       clean and 2.458 LSB with the slip, in one run of about 1.5 minutes
+       (``signoff sim signoff/tdc.toml model --corner tt --schematic
+       --samples 0``, design notes section 8.4).
+   * - F10
+     - The 80-minute plan overcounted the fault's saving, counted a split of
+       the sampler deck that saves nothing once the fault is re-aimed, and
+       took the CPU per conversion as unchanged, while the drawn samplers
+       move 288 devices into the extraction and add 36. At 25 % more CPU a
+       conversion the plan gives about 83 minutes.
+     - medium
+     - The CPU per conversion is measured on the extracted core by a short
+       ramp (41 conversions) at ss_cold before the whole run, and the time
+       plan is redone from it with 10 % margin, with more ramp segments if
+       the longest runs do not finish together.
+     - CPU per conversion at ss_cold and per-check times of the first whole
+       run on ``tdc_core``, in the design notes (section 4).
