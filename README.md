@@ -2,12 +2,13 @@
 
 kemlin-tdc is a 4-bit flash time-to-digital converter, hard IP on IHP SG13G2
 (sg13_lv devices, one 1.2 V supply). It is the phase detector of a digital PLL
-at 250 MS/s. A fine range of about 40 ps per LSB serves locked tracking and a
-coarse range of about 80 ps per LSB serves acquisition. Every circuit is a
-hand-written SPICE subcircuit, and the encoder is synthesisable SystemVerilog
-that runs inside the transistor simulations through ngspice's co-simulation
-with Icarus. The core, the delay line with its bias, is drawn from the kit's
-PCells by a KLayout script, and every simulation of the converter uses its
+at 250 MS/s. The fine range serves locked tracking and the coarse range
+serves acquisition, and the specification's nominal LSB is about 30 ps fine
+and about 60 ps coarse. Every circuit is a hand-written SPICE subcircuit, and
+the encoder is synthesisable SystemVerilog that runs inside the transistor
+simulations through ngspice's co-simulation with Icarus. The core, the delay
+line with its bias and a sampler under each tap, is drawn from the kit's
+PCells by KLayout scripts, and every simulation of the converter uses its
 extracted netlist.
 
 ## 1. Design
@@ -15,24 +16,26 @@ extracted netlist.
 A START edge runs down a differential line of current-steering delay cells.
 A STOP edge fans out through a balanced inverter tree and clocks one
 StrongARM sense amplifier on each tap. Each sampler compares the two sides of
-its tap, so it resolves the crossing of two full-swing edges, and a NAND
-set-reset latch holds the decision. The encoder captures the 16 latched bits,
-removes single bubbles and registers the 4-bit code on the bench clock CLK.
+its tap, so it resolves their crossing, and a NAND set-reset latch holds the
+decision. The encoder captures the 16 latched bits, removes single bubbles
+and registers the 4-bit code on the bench clock CLK.
 
 ```
- start_p/n -> [tdc_inbuf] -> D0 -> D1 -> ... -> D15 -> D16     tdc_delayline
-                        (DL)  |     |            |              (DL, D16 dummies)
-                              tp/tn taps 0..15 --+
- stop_p/n  -> [tdc_inbuf] -> [tdc_stoptree 1-2-4-16] -> clk of S0..S15
-                              S0    S1   ...   S15                tdc_sampler x16
- iref, rng -> [tdc_bias] -> vbp, vbn   t0 ... t15
-                              t0..t15 -> tdc_encoder (SystemVerilog) -> code[3:0] @ CLK
+ start_p/n -> [tdc_inbuf] -> +---------------- tdc_core (drawn) ----------------+
+                             | DL -> D0 -> D1 -> ... -> D15 -> D16  delay line   |
+                             |        |     |            |                       |
+                             |       S0    S1   ...     S15         samplers     |
+                             |        |     |            |                       |
+ iref, rng ----------------> | bias   t0    t1   ...     t15                     |
+                             +---------^-----^------------^----------------------+
+ stop_p/n  -> [tdc_inbuf] -> [tdc_stoptree 1-2-4-16] -> ck0 .. ck15
+                             t0..t15 -> tdc_encoder (SystemVerilog) -> code[3:0] @ CLK
 ```
 
 Each delay cell steers a tail current between two PMOS current-source loads,
 so every edge slews at the bias current over the tap capacitance. The range
-pin switches whole units of the PMOS bias diode (three for fine, eight for
-coarse), so the coarse-to-fine current ratio is a ratio of device counts.
+pin switches whole units of the PMOS bias diode, so the coarse-to-fine
+current ratio is a ratio of device counts.
 
 The blocks and their ports are listed in the following table.
 
@@ -41,22 +44,28 @@ The blocks and their ports are listed in the following table.
 | Delay cell | cells/tdc_dcell.spice | inp inn outp outn vbp vbn vdd vss |
 | Bias | cells/tdc_bias.spice | iref rng vbn vbp vdd vss |
 | Delay line | cells/tdc_delayline.spice | inp inn rng iref tp0..tp15 tn0..tn15 vdd vss |
+| Sampler | cells/tdc_sampler.spice | inp inn clk q qb vdd vss |
+| Core (drawn) | cells/tdc_core.spice | inp inn rng iref ck0..ck15 t0..t15 tp0..tp15 tn0..tn15 vdd vss |
 | Input buffer | cells/tdc_inbuf.spice | inp inn outp outn vdd vss |
 | STOP tree | cells/tdc_stoptree.spice | inp inn ck0..ck15 vdd vss |
-| Tap route | cells/tdc_taproute.spice | tp0..tp15 tn0..tn15 vss |
-| Sampler | cells/tdc_sampler.spice | inp inn clk q qb vdd vss |
 | Analog top | cells/tdc_analog.spice | start_p start_n stop_p stop_n iref rng t0..t15 vdd vss |
 | Encoder | rtl/tdc_encoder.sv | clk rst_n therm[15:0] code[3:0] |
 | Real-number model | model/tdc_model.sv | start stop rng clk rst_n code[3:0] |
 
-The tap route holds the estimated wiring from the core's lower edge to the
-samplers, 2 fF a tap side, and is instantiated wherever a bench loads the
-line with samplers. The drawn core is written by `layout/tdc_delayline.py`
-(`make layout`) to `build/gds/tdc_delayline.gds`, with a picture in
-`doc/tdc_delayline_layout.png`. DL, D0 to D15 and D16 sit in one row at a
-5 um pitch, the bias sits at the input end with its mirror and its diode
-units each in a common-centroid row with end dummies, and the taps leave on
-Metal2 at equal length with tp and tn 2.3 um apart.
+The core, `tdc_core`, holds the delay line with its bias and 16 samplers,
+which are neither drawn nor signed off on their own. The taps stay ports of
+the core so that the benches can reach them. It is drawn by three short
+KLayout scripts: `layout/tdc_sampler.py` draws one sampler,
+`layout/tdc_delayline.py` the line with its bias, and `layout/tdc_core.py`
+places them and draws the taps and the rails. `make layout` writes
+`build/gds/tdc_core.gds` and a picture in `doc/tdc_core_layout.png`. DL, D0
+to D15 and D16 sit in one row at one pitch, and each sampler sits directly
+under its cell at the same pitch, so the tap wiring is a short vertical run
+of the same length on every tap. Dummy samplers sit under DL and D16, so
+that the end samplers see the same neighbours as the rest. The clock pins
+ck0 to ck15 and the latch outputs t0 to t15 leave on the lower edge. The
+bias sits at the input end with its mirror and its diode units each in a
+common-centroid row with end dummies.
 
 The top-level pins are described below.
 
@@ -68,28 +77,32 @@ The top-level pins are described below.
 | rng | in | range, 0 fine, 1 coarse, static during a conversion |
 | clk | in | encoder clock at the conversion rate, in phase with START |
 | rst_n | in | asynchronous reset of the encoder, active low |
-| code[3:0] | out | conversion result, valid after the second rising clk edge that follows the conversion's own |
+| code[3:0] | out | conversion result, taken by a register on clk at rising edge n + 3 for a START in phase with rising edge n |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 Let dt be the STOP edge time minus the START edge time at the pins. Code k
-(k = 1 to 15) begins at dt = t0 + k LSB, where the offset t0 is a constant of
-the design that the PLL loop removes. Below the first edge the code is 0,
-above the last it is 15, and any pattern with tap 0 unset reads 0.
+(k = 1 to 15) begins at dt = t0 + k LSB, where the offset t0 depends on the
+range and the corner and is removed by the PLL loop. Below the first edge
+the code is 0, above the last it is 15, and any pattern with tap 0 unset
+reads 0. The datasheet gives t0, the LSB and the capture window at each
+corner.
 
 ## 2. Results
 
 The datasheet (doc/datasheet.rst) gives every figure with its conditions.
-The delay line with its bias is drawn, and every converter figure simulates
-its extraction, capacitance only, with the other blocks (input buffers, tap
-route estimate, STOP tree, samplers) as transistor schematics with estimated
-wire loads, in ngspice with the encoder co-simulated in Icarus. The
-sign-off command labels such rows 'on the schematic', because not every
-block is extracted. Model figures come from the real-number model set from
-such transistor runs at the same corner. Every figure below was taken by the
-whole sign-off run ci-4c45941, which `.ci/run` made on a clean clone of
-revision 4c45941 (`make signoff`, signoff 1.6c), in the bench named in the
-second column. The ramp is fine range at 250 MS/s unless the row says
-otherwise.
+The core, the delay line with its bias and its 16 samplers, is drawn, and
+every converter bench simulates its extraction, capacitance only, with the
+input buffers and the STOP tree as transistor schematics with estimated wire
+loads, in ngspice with the encoder co-simulated in Icarus. The sign-off
+command labels such rows 'on the schematic', because not every block is
+extracted. Model figures come from the real-number model set from such
+transistor runs at the same corner. The figures below were taken before the
+samplers were drawn into the core, by the whole sign-off run ci-4c45941,
+which `.ci/run` made on a clean clone of revision 4c45941 (`make signoff`,
+signoff 1.6c). In that run the drawn and extracted block was the delay line
+with its bias, and the samplers were schematics behind an estimated tap
+route of 2 fF a side. Each figure comes from the bench named in the second
+column. The ramp is fine range at 250 MS/s unless the row says otherwise.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -134,15 +147,14 @@ notes, section 4, give the cost of each part.
 The project needs the sign-off command `signoff`, installed on the design
 machines, with ngspice, Icarus Verilog, KLayout, Magic, Netgen and the IHP
 SG13G2 kit under `$PDK_ROOT`. `make setup` installs the Python packages that
-the measurement code, the layout script and the tests import (numpy, scipy,
-pytest, matplotlib and klayout), and the two commands below call it.
+the measurement code, the layout scripts and the tests import (numpy, scipy,
+pytest, matplotlib and klayout), and the commands below call it.
 
-Draw the core and run one fine-range ramp at 250 MS/s at the typical corner
-(about 15 minutes on four cores), printing its figures and its rows (code
-errors, DNL, power and jump errors against the specification's limits). It
-runs the configuration `benches/ramp_tt.toml`, which holds that one run, and
-exits with 0 when its rows are met. `make ramp-tt SIMFLAGS=--schematic` runs
-the core from its schematic.
+Draw the core and run one fine-range ramp at 250 MS/s at the typical corner.
+It runs the configuration `benches/ramp_tt.toml`, which holds that one run,
+prints only its figures and rows (code errors, DNL, power and jump errors
+against the specification's limits) and exits with 0 when they are met.
+`make ramp-tt SIMFLAGS=--schematic` runs the core from its schematic.
 
     make ramp-tt
 
@@ -154,14 +166,15 @@ Icarus test):
 `make flow` runs the encoder through the stock OpenROAD flow and times it at
 the slow and fast corners, as the sign-off's flow bench does.
 
-`make signoff` draws the core and runs `signoff run` on both configurations,
-`signoff/tdc_delayline.toml` (the drawn core: DRC, LVS, extraction, its
-`dline` bench on the extraction, tap wiring and the own rule measurement)
-alongside `signoff/tdc.toml` (the whole converter with the extracted line,
-every check at every corner). Each run ends with its verdict line, and only
-`SIGNOFF PASS` is signed off. `signoff/pending` lists every row not yet met
-and every bench, cell and fault not yet built, and CI prints it after the
-verdicts.
+`make signoff` draws the core and runs `signoff run` on both configurations.
+`signoff/tdc_core.toml` holds the drawn core: DRC, LVS, extraction, its
+`dline` bench on the extraction at tt, ss_cold, ff_hot and ss_hot (ss,
+1.08 V, 105 C), the tap wiring rows of `tapcap` and the own rule
+measurement. `signoff/tdc.toml` holds the whole converter with the extracted
+core, every check at every corner. Each run ends with its verdict line, and
+only `SIGNOFF PASS` is signed off. `signoff/pending` lists every row not yet
+met and every bench, cell and fault not yet built, and CI prints it after
+the verdicts.
 
 ## 4. Documents
 
