@@ -10,31 +10,36 @@ PLL at 250 MS/s.
 
 kemlin-tdc measures the time from a START edge (the reference clock) to a
 STOP edge (the divided clock) and gives it as a 4-bit code once a period of
-the conversion clock. A fine range of about 40 ps per LSB serves locked
-tracking, and a coarse range of about 80 ps per LSB serves acquisition.
+the conversion clock. The fine range serves locked tracking and the coarse
+range serves acquisition. The specification's nominal LSB is about 30 ps in
+the fine range and about 60 ps in the coarse range, and section 4 gives the
+measured LSB at each corner.
 
 START runs down a differential line of current-steering delay cells. STOP
 fans out through a balanced inverter tree and clocks one StrongARM sense
 amplifier on each of the 16 taps. Each sampler compares the two sides of
-its tap, so it resolves the crossing of two full-swing edges, and a NAND
-set-reset latch holds the decision. The encoder captures the 16 bits on the
-falling edge of CLK, removes single bubbles by a majority of three, decodes
-the first zero and registers the code on the rising edge. The delay line
-and its bias form the drawn core. The range pin switches whole PMOS units of
-the bias diode (three for fine, eight for coarse), so the range ratio is a
-ratio of device counts.
+its tap, so it resolves their crossing, and a NAND set-reset latch holds
+the decision. The encoder captures the 16 bits on the falling edge of CLK,
+removes single bubbles by a majority of three, decodes the first zero and
+registers the code on the rising edge. The range pin switches whole PMOS
+units of the bias diode, so the range ratio is a ratio of device counts.
 
-The blocks are shown below.
+The delay line with its bias and the 16 samplers form the drawn core,
+tdc_core, with each sampler directly under its tap. The input buffers and
+the STOP tree are transistor schematics with estimated wire loads. The
+blocks are shown below.
 
 .. code-block:: text
 
-    start_p/n -> [tdc_inbuf] -> D0 -> D1 -> ... -> D15 -> D16     tdc_delayline (drawn)
-                           (DL)  |     |            |              DL, D16 dummies
-                                 tp/tn taps 0..15 --+
-    stop_p/n  -> [tdc_inbuf] -> [tdc_stoptree 1-2-4-16] -> clk of S0..S15
-                                 S0    S1   ...   S15                tdc_sampler x16
-    iref, rng -> [tdc_bias] -> vbp, vbn   t0 ... t15
-                                 t0..t15 -> tdc_encoder -> code[3:0] @ CLK
+    start_p/n -> [tdc_inbuf] -> +---------------- tdc_core (drawn) ----------------+
+                                | DL -> D0 -> D1 -> ... -> D15 -> D16  delay line   |
+                                |        |     |            |                       |
+                                |       S0    S1   ...     S15         samplers     |
+                                |        |     |            |                       |
+    iref, rng ----------------> | bias   t0    t1   ...     t15                     |
+                                +---------^-----^------------^----------------------+
+    stop_p/n  -> [tdc_inbuf] -> [tdc_stoptree 1-2-4-16] -> ck0 .. ck15
+                                t0..t15 -> tdc_encoder -> code[3:0] @ CLK
 
 No feedback amplifier and no self-biased block occurs. The bias is a plain
 current mirror fed from the iref pin, so no stability or start-up figure
@@ -59,8 +64,11 @@ vdd, vss    supply     1.08 to 1.32 V
 ==========  =========  ===========================================================
 
 rst_n may be asserted at any time, and must be released from a register
-on the rising edge of clk, 1.0 ns at most after it. code is valid for a
-register on the next rising edge that allows 1.0 ns of setup.
+on the rising edge of clk, 1.0 ns at most after it. code changes just after
+a rising edge of clk and holds for one period, so a register on clk with up
+to 1.0 ns of setup takes it on the next rising edge. For a conversion whose
+START is in phase with rising edge n, that register takes the code on
+rising edge n + 3 (section 3.2).
 
 3. Operation and timing
 =======================
@@ -69,37 +77,46 @@ register on the next rising edge that allows 1.0 ns of setup.
 --------------
 
 Let dt be the STOP edge time minus the START edge time at the pins and T
-the period of CLK. The code edges lie at dt(k) = t0 + k LSB for k = 1 to 15,
-where the offset t0 is a constant of the design that the PLL loop removes.
-Below the first edge the code is 0 and above the last it is 15. START is a
-50 % clock, so a STOP that comes well before START finds the previous
-falling edge in the line, and the taps below it read 0. Tap 0 qualifies the
-code and the decode takes the first zero, so any pattern with tap 0 unset
-reads 0. The transfer is therefore a sawtooth that saturates at 0 and 15
-over the capture window and repeats with period T.
+the period of CLK. The code edges lie at dt(k) = t0 + k LSB for k = 1 to
+15, where the offset t0 depends on the range and the corner (section 4) and
+is removed by the PLL loop. Below the first edge the code is 0 and above
+the last it is 15. START is a 50 % clock, so a STOP that comes well before
+START finds the previous falling edge in the line, and the taps below it
+read 0. Tap 0 qualifies the code and the decode takes the first zero, so
+any pattern with tap 0 unset reads 0. The transfer is therefore a sawtooth
+that saturates at 0 and 15 over the capture window and repeats with period
+T.
 
 3.2 Latency and capture window
 ------------------------------
 
-The encoder captures the thermometer code on the falling edge of CLK, T/2
-after START, retimes it on the next rising edge and registers the code one
-cycle later. A conversion whose START is in phase with rising edge n is read
-after rising edge n + 2, a latency of 2.5 periods. Every latch must have
-settled at the capture edge. The STOP path (input buffer and tree) is about
-0.5 ns at ss_cold (schematic, design notes section 3.2) and the sampler
-then needs up to a few hundred ps, so the window ends about T/2 - 0.5 ns
-after START at 250 MS/s, 1.5 ns. The last code edge of the coarse range
-lies at t0 + 15 LSB, about 1.09 ns at ss_cold by the figures of
-section 4.2, inside the window. The whole-converter ramp was run in the
-fine range, and the coarse range only in the early-STOP case. At 500 MS/s the window is
-shorter than full scale at ss_cold (section 4.3).
+For a conversion whose START is in phase with rising edge n of clk, the
+encoder captures the thermometer code on the following falling edge,
+retimes it on rising edge n + 1 and changes code just after rising
+edge n + 2. A register clocked by clk therefore takes conversion n on
+rising edge n + 3, and the loop sees a delay of three periods.
+
+Every latch must have settled at the capture edge, T/2 after START. The
+capture window therefore ends where the STOP path (input buffer and tree)
+and the sampler's decision reach the falling edge of clk. The end of the
+window at each corner is given in section 4. A STOP after the window is not
+seen at that capture, and the code read is the previous conversion's. Code
+0 therefore means both a STOP before the first code edge and a STOP well
+after the window, which the code alone cannot tell apart. At 500 MS/s the
+window is shorter than full scale at ss_cold (section 4.3).
 
 3.3 Range change
 ----------------
 
-rng may change between conversions. The bias settles within 2 conversions
-at tt and ss_cold (own row range_settle), measured as the number of
-conversions until full scale is within 0.5 LSB of its final value.
+rng may change between conversions. It switches the units of the bias
+diode, and the delay of the line follows as the bias settles. The model
+reads rng at each rising STOP edge and holds it for that conversion. The
+first conversions after a range change should not be used until the bias
+has settled, which own row range_settle holds to 10 conversions, counted
+until full scale is within 0.5 LSB of its final value (section 4.2 gives
+the count). t0 and the LSB both change with the range, so the lock point
+moves when the range changes. Section 4 gives t0 per range and the coarse
+code nearest the fine lock point.
 
 3.4 Transfer
 ------------
@@ -110,6 +127,32 @@ plot is generated by ``doc/make_plots.py`` from that run's folder, as are the
 plots of sections 4.4 and 5.
 
 .. image:: transfer.png
+
+3.5 Using the model in a loop bench
+-----------------------------------
+
+The real-number model (section 9), the encoder and its co-simulation
+wrapper share the timescale 1ps/1fs. A loop bench compiles them in the
+order ``model/tdc_model.sv rtl/tdc_encoder.sv``, followed by its own files,
+so a bench without a timescale of its own takes 1ps/1fs. A coarser
+timescale rounds the half-periods of a DCO in the bench and can keep the
+loop from locking.
+
+.. code-block:: text
+
+    iverilog -g2012 -o loop.vvp model/tdc_model.sv rtl/tdc_encoder.sv pll_bench.sv
+    vvp -n loop.vvp +tdc_params=model/params/ss_cold.params
+
+The bench instantiates ``tdc_model`` with start, stop, rng, clk and rst_n
+and reads code[3:0]. START and CLK must be the same 50 % clock.
+
+The model takes its times from a parameter file, one for each corner in
+``model/params/`` (tt.params, ss_cold.params and ff_hot.params). The file
+is named by the parameter PARAMS, which defaults to
+``model/params/tt.params``, relative to the folder in which the simulator
+runs. The plusarg ``+tdc_params=FILE`` replaces the file of every instance
+left at the default, while an instance given another PARAMS keeps its own
+file, so two instances can run at two corners in one bench.
 
 4. Electrical characteristics
 =============================
@@ -289,20 +332,38 @@ output bits in 234 checks.
 8. Layout of the core
 =====================
 
-The core, ``tdc_delayline`` (the delay line with its bias), is drawn by
-``layout/tdc_delayline.py`` from the kit's PCells and is signed off on its
-own, with DRC, LVS and its extraction at three corners. Cells DL, D0 to D15
-and D16 sit in one row at a 5 um pitch, so every tap sees the same
-neighbours and wiring. The bias sits at the input end, with its mirror and
-its eight diode units each in a common-centroid row with end dummies, so
-that the fine and coarse units share one centroid. The taps leave on Metal2
-at equal length, tp and tn 2.3 um apart, and the extracted wiring is
-2.76 fF (tp) and 2.17 fF (tn) a tap, equal on every tap within 0.03 fF.
-The core is 1312 um\ :sup:`2`. The input buffers, the STOP tree and the
-samplers are not drawn yet and are judged as schematics with estimated
-wire loads.
+The core, ``tdc_core``, contains the delay line with its bias and the 16
+samplers, with dummy samplers under the end cells DL and D16. It is signed
+off on its own, with DRC, LVS, the extraction (capacitance only) in the
+dline bench at tt, ss_cold, ff_hot and ss_hot (ss, 1.08 V, 105 C), the tap
+wiring of the extraction, and the project's own measurement of two of the
+kit's rules (LU.b and the wide-metal spacing).
 
-.. image:: tdc_delayline_layout.png
+The core is drawn from the kit's PCells by three KLayout Python scripts.
+``layout/tdc_sampler.py`` draws one sampler, ``layout/tdc_delayline.py``
+draws the line with its bias, and ``layout/tdc_core.py`` places them and
+draws the taps and the rails. ``make layout`` writes
+``build/gds/tdc_core.gds`` and the picture below.
+
+Cells DL, D0 to D15 and D16 sit in one row at one pitch, so every tap sees
+the same neighbours. Each sampler sits directly under its cell at the same
+pitch, with its inputs below the tap drains, so the tap wiring is a short
+vertical Metal2 run of the same length on every tap. tp and tn of a tap run
+at least 1 um apart, and no tap crosses its partner. The dummy samplers sit
+in precharge with both inputs on vdd, so that the end samplers see the same
+neighbours as the rest. The clock pins ck0 to ck15 and the latch outputs t0
+to t15 leave on Metal2 at the lower edge, at the cell pitch. The samplers'
+supply rail is joined to the lower rail of the line, and their ground rail
+is strapped to its upper rail at the far end of the line. The bias sits at
+the input end, with its mirror and its diode units each in a
+common-centroid row with end dummies, so that the fine and coarse units
+share one centroid. Substrate ties are placed so that every N+ area lies
+within 20 um of one, which the own rule measurement checks.
+
+The input buffers and the STOP tree are not drawn yet and are judged as
+schematics with estimated wire loads.
+
+.. image:: tdc_core_layout.png
 
 9. Model for loop simulation
 ============================
@@ -314,27 +375,17 @@ and rst_n. Bit k flips at dt = S + D[r][k] + a[k] - P - L[k], where S is
 the START insertion delay, D[r][k] the delay from the line input to tap k
 in range r, a[k] the sampler's aperture time, P the STOP insertion delay and
 L[k] the clock arrival at sampler k. The times are read from a parameter
-file (``+tdc_params=FILE``), one name a line with its values in ps.
+file, one name a line with its values in ps, chosen as section 3.5 gives.
 
 The parameter files of the three corners, from the nominal block runs of
 sign-off run ci-4c45941, are in ``model/params/``. They are written by
 ``tdcmeas/modelbench.py`` and copied unchanged: tt.params from the agree
 bench, ss_cold.params and ff_hot.params from the nominal pass of the model
-bench's first sample. A loop simulation compiles the model with the encoder and
-passes one of them:
-
-.. code-block:: text
-
-    iverilog -g2012 -o loop.vvp model/tdc_model.sv rtl/tdc_encoder.sv your_pll_bench.sv
-    vvp -n loop.vvp +tdc_params=model/params/tt.params
-
-The bench instantiates ``tdc_model`` with start, stop, rng, clk and rst_n
-and reads code[3:0]. START and CLK must be the same 50 % clock. Each latch
-takes its new value 150 ps after its clock, and a range change takes effect
-at the next STOP, while the bias of the silicon settles within two
-conversions. A bench can draw mismatch by changing the model's delay, leaf
-and aperture arrays hierarchically and calling its task ``settle()``, as the
-model's Monte Carlo does (``benches/tb_model_mc.sv``).
+bench's first sample. Each latch takes its new value 150 ps after its
+clock, and rng is read as section 3.3 gives. A bench can draw mismatch by
+changing the model's delay, leaf and aperture arrays hierarchically and
+calling its task ``settle()``, as the model's Monte Carlo does
+(``benches/tb_model_mc.sv``).
 
 The model's edges agree with a whole-converter ramp at tt within the
 figure of section 4.2 (model_edges), where the model is set from nominal
