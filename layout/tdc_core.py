@@ -25,7 +25,7 @@ PIN = 2
 TEXT = 25
 LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "Via2": (29, 0), "Metal3": (30, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
 }
 
 # right-hand strap that ties the samplers' vss rail to the line's
@@ -57,6 +57,7 @@ def label(metal, text, x, y):
 # ----------------------------------------------------------------------------
 
 def sampler_cell():
+    sampler.INPUT_LINES = False
     cell = sampler.draw(layout)
     pins = {}
     for index in layout.layer_indexes():
@@ -90,20 +91,24 @@ for slot in range(SLOTS):
     x0 = slot * line.PITCH
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x0, -height)))
 
-    # taps: the line's Metal2 stubs carry on to the sampler inputs
+    # taps: the line's Metal4 runs carry on down to the sampler inputs
     for x_line, pin in ((x_tp, "inp"), (x_tn, "inn")):
-        x_in = x0 + pins[pin].x
-        if abs(x_in - (x0 + x_line)) > 1e-6:
+        if abs(pins[pin].x - x_line) > 1e-6:
             raise RuntimeError(f"sampler {pin} at {pins[pin].x:.3f} um, the line's tap at {x_line:.3f} um")
+        x, y = x0 + pins[pin].x, pins[pin].y - height
+        if slot in DUMMY_SLOTS:
+            # inputs up to the line's vdd rail
+            box("Metal2", x - 0.1, y, x + 0.1, line.VDD_Y + 0.145)
+            cut("Via1", x, line.VDD_Y)
+        else:
+            cut("Via2", x, y)
+            box("Metal3", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+            cut("Via3", x, y)
+            box("Metal4", x - 0.1, y - 0.25, x + 0.1, 0.1)
 
     if slot in DUMMY_SLOTS:
-        # inputs up to the line's vdd rail, clock on the samplers' vss rail
-        for pin in ("inp", "inn"):
-            x = x0 + pins[pin].x
-            box("Metal2", x - 0.1, -0.2, x + 0.1, line.VDD_Y + 0.145)
-            cut("Via1", x, line.VDD_Y)
-        x = x0 + pins["clk"].x
-        cut("Via1", x, pins["vss"].y - height)
+        # clock on the samplers' vss rail
+        cut("Via1", x0 + pins["clk"].x, pins["vss"].y - height)
         continue
 
     k = slot - 1

@@ -19,49 +19,56 @@ ROW = [
 ]
 
 # switch gate of each PMOS diode unit, as in tdc_bias.spice
-SWITCH_GATE = {
-    "XMPU1": "vdd",    # fine
-    "XMPU2": "vdd",    # fine
-    "XMPU3": "vdd",    # fine
-    "XMPU4": "rng",    # coarse
-    "XMPU5": "rng",    # coarse
-    "XMPU6": "rng",    # coarse
-    "XMPU7": "rng",    # coarse
-    "XMPU8": "rng",    # coarse
-}
+FINE_UNITS   = 3
+COARSE_UNITS = 13
+SWITCH_GATE = {f"XMPU{k}": "vdd" if k <= FINE_UNITS else "rng" for k in range(1, COARSE_UNITS + 1)}
 
-# Diode row order. The fine units (places 1, 5, 6) and the coarse units
-# (0, 2, 3, 7, 8) both have their centroid on the vbn unit at place 4. Groups
-# of three, five and one cannot all be mirror symmetric as well.
-DIODE_ORDER = ["XMPU4", "XMPU1", "XMPU5", "XMPU6", "XMPN",
-               "XMPU2", "XMPU3", "XMPU7", "XMPU8"]
+# Diode row order. The fine units (places 2, 7, 12), the coarse units and the
+# two vbn units (places 5, 9) all have their centroid on place 7, and each
+# group is mirror symmetric about it. The vbn diode sits under XMPN1.
+DIODE_ORDER = ["XMPU4", "XMPU5", "XMPU1", "XMPU6", "XMPU7",
+               "XMPN1", "XMPU8", "XMPU2", "XMPU9", "XMPN2",
+               "XMPU10", "XMPU11", "XMPU3", "XMPU12", "XMPU13"]
 
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
 
 PITCH  = 5.0       # delay cell pitch, also the sampler pitch
-Y_LOAD = 2.10      # PMOS band: loads, diode units
-Y_PAIR = 3.80      # NMOS band: input pair, range switches
-Y_TAIL = 6.75      # NMOS band: tails, mirror
-Y_N    = 4.30      # tn jump track (Metal3)
-Y_P    = 5.50      # tp jump track, 1 um clear of Y_N
-Y_VBP  = 1.36      # vbp line (Metal3)
-Y_VBN  = 8.50      # vbn line (Metal3)
-Y_VDDG = 5.95      # always-on switch gates (Metal3)
-Y_RNG  = 6.65      # range switch gates (Metal3)
+
+# finger widths and counts, as in the schematics
+W_LOAD   = 3.0     # cell load finger and PMOS diode unit
+W_PAIR   = 2.0     # input pair finger, one a side
+W_TAIL   = 2.0     # tail finger
+W_VBND   = 2.0     # vbn diode
+MIRROR   = 22      # mirror fingers: XMREF on the centre two, XMMIR the rest
+
+Y_LOAD = 2.10                       # PMOS band: loads, diode units
+Y_PAIR = Y_LOAD + W_LOAD + 0.70     # NMOS band: input pair, range switches
+Y_TAIL = Y_PAIR + W_PAIR + 1.95     # NMOS band: tails, mirror
+Y_N    = Y_PAIR + 0.50              # tn jump track (Metal3)
+Y_P    = Y_PAIR + W_PAIR + 0.70     # tp jump track, clear of Y_N
+Y_VBP  = 1.36                       # vbp line (Metal3)
+Y_VBN  = Y_TAIL + W_TAIL + 0.75     # vbn line (Metal3)
+Y_VDDG = Y_PAIR + 2.15              # always-on switch gates (Metal3)
+Y_RNG  = Y_PAIR + 2.85              # range switch gates (Metal3)
 VDD_RAIL = (0.14, 0.94)
-VSS_RAIL = (8.85, 9.65)
+VSS_RAIL = (Y_VBN + 0.35, Y_VBN + 1.15)
 VDD_Y  = sum(VDD_RAIL) / 2
 VSS_Y  = sum(VSS_RAIL) / 2
-NW_TOP = Y_LOAD + 1.31
+NW_TOP = Y_LOAD + W_LOAD + 0.31
 
-COLUMN   = 1.6     # diode unit column pitch
-X_DIODE  = -19.41  # first diode column (dummy)
-X_MIRROR = -19.89  # mirror row, left Activ edge
-X_CAPP   = -22.5   # XMCP, right Activ edge (rotated)
-X_CAPN   = -34.7   # XMCN, right Activ edge (rotated)
-X_LEFT   = -45.5
+# tops of the device bands
+LOAD_TOP = Y_LOAD + W_LOAD
+PAIR_TOP = Y_PAIR + W_PAIR
+TAIL_TOP = Y_TAIL + W_TAIL
+
+COLUMN   = 1.6                                  # diode unit column pitch
+X_DIODE  = -3.41 - (len(DIODE_ORDER) + 1) * COLUMN   # first diode column (dummy)
+X_MIRROR = -1.99 - (MIRROR * 0.88 + 0.3)        # mirror row, left Activ edge
+X_CAPP   = X_DIODE - 3.09                       # XMCP, right Activ edge (rotated)
+X_CAPN   = X_CAPP - 12.2                        # XMCN, right Activ edge (rotated)
+X_LEFT   = X_CAPN - 10.8
 X_RIGHT  = 18 * PITCH + 0.5
 
 # ----------------------------------------------------------------------------
@@ -71,9 +78,9 @@ X_RIGHT  = 18 * PITCH + 0.5
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "Via2": (29, 0), "Metal3": (30, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
 }
-PINS = {"Metal1": 8, "Metal2": 10, "Metal3": 30}
+PINS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50}
 
 layout = top = None
 layer = {}
@@ -94,6 +101,13 @@ def stack(x, y):
     cut("Via1", x, y)
     box("Metal2", x - 0.18, y - 0.21, x + 0.18, y + 0.21)
     cut("Via2", x, y)
+
+
+def upper_stack(x, y):
+    """Metal2 to Metal4 at one point."""
+    cut("Via2", x, y)
+    box("Metal3", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+    cut("Via3", x, y)
 
 
 def poly_contact(x, y):
@@ -133,19 +147,19 @@ def delay_cell(name):
     c = (slot_of(name) + 0.5) * PITCH
 
     # devices
-    device("pmos", c - 2.07, Y_LOAD, "6u", "0.26u", 6)
-    device("nmos", c - 0.66, Y_PAIR, "2u", "0.13u", 2)
-    device("nmos", c - 2.07, Y_TAIL, "6u", "0.26u", 6)
+    device("pmos", c - 2.07, Y_LOAD, f"{6 * W_LOAD:g}u", "0.26u", 6)
+    device("nmos", c - 0.66, Y_PAIR, f"{2 * W_PAIR:g}u", "0.13u", 2)
+    device("nmos", c - 2.07, Y_TAIL, f"{6 * W_TAIL:g}u", "0.26u", 6)
     s = strips(c - 2.07, 0.64, 7)
 
     # loads: outp | vdd | outp | vdd | outn | vdd | outn
     for x in (s[0], s[2], s[4], s[6]):
-        box("Metal1", x - 0.08, Y_LOAD + 1, x + 0.08, Y_LOAD + 1.38)
+        box("Metal1", x - 0.08, LOAD_TOP, x + 0.08, LOAD_TOP + 0.38)
     for x in (s[1], s[3], s[5]):
         box("Metal1", x - 0.08, VDD_RAIL[0] + 0.4, x + 0.08, Y_LOAD)
-    box("Metal1", c - 2.0, Y_LOAD + 1.18, c - 0.43, Y_LOAD + 1.38)
-    box("Metal1", c + 0.43, Y_LOAD + 1.18, c + 2.0, Y_LOAD + 1.38)
-    box("Metal1", s[3] - 0.08, Y_LOAD + 1, s[3] + 0.08, Y_LOAD + 1.48)
+    box("Metal1", c - 2.0, LOAD_TOP + 0.18, c - 0.43, LOAD_TOP + 0.38)
+    box("Metal1", c + 0.43, LOAD_TOP + 0.18, c + 2.0, LOAD_TOP + 0.38)
+    box("Metal1", s[3] - 0.08, LOAD_TOP, s[3] + 0.08, LOAD_TOP + 0.48)
 
     # load gates to vbp
     box("GatPoly", c - 2.07, Y_LOAD - 0.52, c + 2.07, Y_LOAD - 0.07)
@@ -155,50 +169,53 @@ def delay_cell(name):
 
     # input pair: drains down to the loads, tail straight up
     for x in (c - 0.51, c + 0.51):
-        box("Metal1", x - 0.08, Y_LOAD + 1.18, x + 0.08, Y_PAIR)
-    box("Metal1", c - 0.08, Y_PAIR + 1, c + 0.08, Y_TAIL - 0.2)
+        box("Metal1", x - 0.08, LOAD_TOP + 0.18, x + 0.08, Y_PAIR)
+    box("Metal1", c - 0.08, PAIR_TOP, c + 0.08, Y_TAIL - 0.2)
 
     # tap vias: tp on the pair's drain, tn on the outer end of its bar
     box("Metal1", c - 0.715, Y_PAIR + 0.355, c - 0.43, Y_PAIR + 0.645)
     cut("Via1", c - 0.61, Y_PAIR + 0.5)
-    box("Metal1", s[6] - 0.145, Y_LOAD + 1.175, s[6] + 0.145, Y_LOAD + 1.385)
-    cut("Via1", s[6], Y_LOAD + 1.28)
+    box("Metal1", s[6] - 0.145, LOAD_TOP + 0.175, s[6] + 0.145, LOAD_TOP + 0.385)
+    cut("Via1", s[6], LOAD_TOP + 0.28)
 
     # inn gate, jogged left of the tail strip and run left on Metal1
-    box("GatPoly", c - 0.9, Y_PAIR + 1.18, c - 0.19, Y_PAIR + 1.48)
-    cut("Cont", c - 0.75, Y_PAIR + 1.33)
-    box("Metal1", c - 1.745, Y_PAIR + 1.2, c - 0.62, Y_PAIR + 1.46)
-    cut("Via1", c - 1.6, Y_PAIR + 1.33)
+    box("GatPoly", c - 0.9, PAIR_TOP + 0.18, c - 0.19, PAIR_TOP + 0.48)
+    cut("Cont", c - 0.75, PAIR_TOP + 0.33)
+    box("Metal1", c - 1.745, PAIR_TOP + 0.2, c - 0.62, PAIR_TOP + 0.46)
+    cut("Via1", c - 1.6, PAIR_TOP + 0.33)
 
     # inp gate, carried over the inn route on poly to land left of tp
-    box("GatPoly", c + 0.19, Y_PAIR + 1.18, c + 0.32, Y_PAIR + 1.98)
-    box("GatPoly", c - 1.3, Y_PAIR + 1.68, c + 0.32, Y_PAIR + 1.98)
-    cut("Cont", c - 1.15, Y_PAIR + 1.83)
-    box("Metal1", c - 1.295, Y_PAIR + 1.7, c - 1.005, Y_PAIR + 2.27)
-    cut("Via1", c - 1.15, Y_PAIR + 2.12)
+    box("GatPoly", c + 0.19, PAIR_TOP + 0.18, c + 0.32, PAIR_TOP + 0.98)
+    box("GatPoly", c - 1.3, PAIR_TOP + 0.68, c + 0.32, PAIR_TOP + 0.98)
+    cut("Cont", c - 1.15, PAIR_TOP + 0.83)
+    box("Metal1", c - 1.295, PAIR_TOP + 0.7, c - 1.005, PAIR_TOP + 1.27)
+    cut("Via1", c - 1.15, PAIR_TOP + 1.12)
 
     # tails: vss | tail | vss | tail | vss | tail | vss
     for x in (s[1], s[3], s[5]):
         box("Metal1", x - 0.08, Y_TAIL - 0.45, x + 0.08, Y_TAIL)
     for x in (s[0], s[2], s[4], s[6]):
-        box("Metal1", x - 0.08, Y_TAIL + 1, x + 0.08, VSS_RAIL[0] + 0.4)
+        box("Metal1", x - 0.08, TAIL_TOP, x + 0.08, VSS_RAIL[0] + 0.4)
     box("Metal1", c - 1.36, Y_TAIL - 0.45, c + 1.36, Y_TAIL - 0.2)
 
     # tail gates to vbn
-    box("GatPoly", c - 1.73, Y_TAIL + 1.07, c + 1.73, Y_TAIL + 1.48)
-    cut("Cont", c, Y_TAIL + 1.33)
-    box("Metal1", c - 0.145, Y_TAIL + 1.2, c + 0.145, Y_TAIL + 1.9)
+    box("GatPoly", c - 1.73, TAIL_TOP + 0.07, c + 1.73, TAIL_TOP + 0.48)
+    cut("Cont", c, TAIL_TOP + 0.33)
+    box("Metal1", c - 0.145, TAIL_TOP + 0.2, c + 0.145, TAIL_TOP + 0.9)
     stack(c, Y_VBN)
 
-    # taps on Metal2 down to the lower edge, 2.5 um apart; the dummies'
-    # outputs stop short, because their samplers' inputs sit on vdd
-    y_end = 1.2 if name in ("DL", "D16") else 0
-    box("Metal2", c - 0.71, y_end, c - 0.51, Y_P + 0.145)
-    box("Metal2", s[6] - 0.1, y_end, s[6] + 0.1, Y_N + 0.145)
+    # taps: Metal2 from each tap via up to its jump track, and a stack to
+    # Metal4, which runs down over the loads to the sampler. Metal4 keeps
+    # the long run away from the rails and devices below.
+    y_tp, y_tn = Y_PAIR + 0.5, LOAD_TOP + 0.28
+    box("Metal2", c - 0.71, y_tp - 0.145, c - 0.51, Y_P + 0.145)
+    box("Metal2", s[6] - 0.1, y_tn - 0.145, s[6] + 0.1, Y_N + 0.145)
     if name not in ("DL", "D16"):
         index = int(name[1:])
-        label("Metal2", f"tp{index}", c - 0.61, 0.1)
-        label("Metal2", f"tn{index}", s[6], 0.1)
+        for x, y, tap in ((c - 0.61, y_tp, f"tp{index}"), (s[6], y_tn, f"tn{index}")):
+            upper_stack(x, y)
+            box("Metal4", x - 0.1, 0, x + 0.1, y + 0.25)
+            label("Metal4", tap, x, 0.1)
 
     # jumps to the next cell's gates; DL feeds nothing, D16 has no next
     if name not in ("DL", "D16"):
@@ -209,13 +226,13 @@ def delay_cell(name):
 
     # input landings: DL ties inp to vdd and inn to vss
     if name == "DL":
-        box("Metal2", c - 1.25, VDD_Y - 0.145, c - 1.05, Y_PAIR + 2.265)
+        box("Metal2", c - 1.25, VDD_Y - 0.145, c - 1.05, PAIR_TOP + 1.265)
         cut("Via1", c - 1.15, VDD_Y)
-        box("Metal2", c - 1.7, Y_PAIR + 1.185, c - 1.5, VSS_Y + 0.145)
+        box("Metal2", c - 1.7, PAIR_TOP + 0.185, c - 1.5, VSS_Y + 0.145)
         cut("Via1", c - 1.6, VSS_Y)
     else:
-        box("Metal2", c - 1.25, Y_P - 0.17, c - 1.05, Y_PAIR + 2.265)
-        box("Metal2", c - 1.7, Y_N - 0.145, c - 1.5, Y_PAIR + 1.475)
+        box("Metal2", c - 1.25, Y_P - 0.17, c - 1.05, PAIR_TOP + 1.265)
+        box("Metal2", c - 1.7, Y_N - 0.145, c - 1.5, PAIR_TOP + 0.475)
         cut("Via2", c - 1.15, Y_P)
         cut("Via2", c - 1.6, Y_N)
 
@@ -237,26 +254,28 @@ def diode_units():
     columns = ["dummy"] + DIODE_ORDER + ["dummy"]
     for j, unit in enumerate(columns):
         x = X_DIODE + j * COLUMN
-        device("pmos", x, Y_LOAD, "1u", "0.26u")
+        device("pmos", x, Y_LOAD, f"{W_LOAD:g}u", "0.26u")
         box("Metal1", x + 0.07, VDD_RAIL[0] + 0.4, x + 0.23, Y_LOAD)
 
         # dummy: gate and both sides on vdd
         if unit == "dummy":
             box("Metal1", x + 0.71, VDD_RAIL[0] + 0.4, x + 0.87, Y_LOAD)
-            box("GatPoly", x + 0.32, Y_LOAD + 1.18, x + 0.62, Y_LOAD + 1.48)
-            cut("Cont", x + 0.47, Y_LOAD + 1.33)
-            box("Metal1", x + 0.07, Y_LOAD + 1, x + 0.23, Y_LOAD + 1.46)
-            box("Metal1", x + 0.07, Y_LOAD + 1.2, x + 0.62, Y_LOAD + 1.46)
+            box("GatPoly", x + 0.32, LOAD_TOP + 0.18, x + 0.62, LOAD_TOP + 0.48)
+            cut("Cont", x + 0.47, LOAD_TOP + 0.33)
+            box("Metal1", x + 0.07, LOAD_TOP, x + 0.23, LOAD_TOP + 0.46)
+            box("Metal1", x + 0.07, LOAD_TOP + 0.2, x + 0.62, LOAD_TOP + 0.46)
             continue
 
         # gate to vbp, drain up to the switch or to the vbn diode
         cut("Cont", x + 0.79, Y_LOAD - 0.37)
         box("Metal1", x + 0.645, Y_LOAD - 0.94, x + 0.935, Y_LOAD - 0.24)
         stack(x + 0.79, Y_VBP)
-        box("Metal1", x + 0.71, Y_LOAD + 1, x + 0.87, Y_PAIR)
+        box("Metal1", x + 0.71, LOAD_TOP, x + 0.87, Y_PAIR)
 
-        if unit == "XMPN":
+        if unit == "XMPN1":
             vbn_diode(x)
+        elif unit.startswith("XMPN"):
+            vbn_unit(x)
         else:
             range_switch(x, SWITCH_GATE[unit])
 
@@ -265,7 +284,7 @@ def diode_units():
     box("GatPoly", first, Y_LOAD - 0.52, last, Y_LOAD - 0.07)
 
     # one implant over the row, because the units' own pSD leave 0.3 um gaps
-    box("pSD", X_DIODE - 0.18, Y_LOAD - 0.3, last + COLUMN + 0.18, Y_LOAD + 1.3)
+    box("pSD", X_DIODE - 0.18, Y_LOAD - 0.3, last + COLUMN + 0.18, LOAD_TOP + 0.3)
 
 
 def range_switch(x, gate):
@@ -288,14 +307,15 @@ def range_switch(x, gate):
 
 
 def vbn_diode(x):
-    device("nmos", x, Y_PAIR, "1u", "0.26u")
+    device("nmos", x, Y_PAIR, f"{W_VBND:g}u", "0.26u")
+    top = Y_PAIR + W_VBND
 
     # gate joined to drain on Metal1, then up to the vbn line
-    poly_contact(x + 0.47, Y_PAIR + 1.33)
-    box("Metal1", x + 0.34, Y_PAIR + 1.2, x + 0.87, Y_PAIR + 1.46)
-    box("Metal1", x + 0.645, Y_PAIR + 1, x + 0.935, Y_PAIR + 1.945)
-    cut("Via1", x + 0.79, Y_PAIR + 1.8)
-    box("Metal2", x + 0.69, Y_PAIR + 1.655, x + 0.89, Y_VBN + 0.21)
+    poly_contact(x + 0.47, top + 0.33)
+    box("Metal1", x + 0.34, top + 0.2, x + 0.87, top + 0.46)
+    box("Metal1", x + 0.645, top, x + 0.935, top + 0.945)
+    cut("Via1", x + 0.79, top + 0.8)
+    box("Metal2", x + 0.69, top + 0.655, x + 0.89, Y_VBN + 0.21)
     cut("Via2", x + 0.79, Y_VBN)
 
     # source up to vss
@@ -305,41 +325,52 @@ def vbn_diode(x):
     cut("Via1", x + 0.15, VSS_Y)
 
 
+def vbn_unit(x):
+    """A second PMOS unit into the vbn diode: its drain up to the vbn line."""
+    box("Metal1", x + 0.645, Y_PAIR, x + 0.935, Y_PAIR + 0.29)
+    cut("Via1", x + 0.79, Y_PAIR + 0.145)
+    box("Metal2", x + 0.69, Y_PAIR, x + 0.89, Y_VBN + 0.21)
+    cut("Via2", x + 0.79, Y_VBN)
+
+
 # ----------------------------------------------------------------------------
 # Bias: NMOS mirror
 # ----------------------------------------------------------------------------
 
 def mirror():
-    # XMREF on the two centre fingers, XMMIR on the nine drains either side
-    device("nmos", X_MIRROR, Y_TAIL, "20u", "0.5u", 20)
-    t = strips(X_MIRROR, 0.88, 21)
+    # XMREF on the two fingers of the centre drain, XMMIR on the drains
+    # either side; sources on the even strips, so both ends are vss
+    device("nmos", X_MIRROR, Y_TAIL, f"{MIRROR}u", "0.5u", MIRROR)
+    top = Y_TAIL + 1
+    t = strips(X_MIRROR, 0.88, MIRROR + 1)
+    ref = MIRROR // 2
     for i, x in enumerate(t):
-        if i % 2:
-            box("Metal1", x - 0.08, Y_TAIL + 1, x + 0.08, VSS_RAIL[0] + 0.4)
-        elif i != 10:
+        if i % 2 == 0:
+            box("Metal1", x - 0.08, top, x + 0.08, VSS_RAIL[0] + 0.4)
+        elif i != ref:
             box("Metal1", x - 0.08, Y_TAIL - 0.45, x + 0.08, Y_TAIL)
-    box("Metal1", t[0] - 0.08, Y_TAIL - 0.45, t[20] + 0.2, Y_TAIL - 0.2)
+    box("Metal1", t[1] - 0.08, Y_TAIL - 0.45, t[-2] + 0.2, Y_TAIL - 0.2)
 
     # vbp bar down to the vbp line
-    cut("Via1", t[20], Y_TAIL - 0.325)
-    box("Metal2", t[20] - 0.1, Y_VBP - 0.145, t[20] + 0.1, Y_TAIL - 0.18)
-    cut("Via2", t[20], Y_VBP)
+    cut("Via1", t[-2], Y_TAIL - 0.325)
+    box("Metal2", t[-2] - 0.1, Y_VBP - 0.145, t[-2] + 0.1, Y_TAIL - 0.18)
+    cut("Via2", t[-2], Y_VBP)
 
     # gates to iref, diode-connected through XMREF's drain
-    box("GatPoly", X_MIRROR + 0.34, Y_TAIL + 1.07, t[20] - 0.19, Y_TAIL + 1.48)
-    cut("Cont", t[10], Y_TAIL + 1.33)
-    box("Metal1", t[10] - 0.08, Y_TAIL + 1, t[10] + 0.08, Y_TAIL + 1.3)
-    box("Metal1", t[10] - 0.145, Y_TAIL + 1.2, t[10] + 0.145, Y_TAIL + 1.9)
-    label("Metal1", "iref", t[10], Y_TAIL + 1.7)
+    box("GatPoly", X_MIRROR + 0.34, top + 0.07, t[-1] - 0.19, top + 0.48)
+    cut("Cont", t[ref], top + 0.33)
+    box("Metal1", t[ref] - 0.08, top, t[ref] + 0.08, top + 0.3)
+    box("Metal1", t[ref] - 0.145, top + 0.2, t[ref] + 0.145, top + 0.9)
+    label("Metal1", "iref", t[ref], top + 0.7)
 
     # end dummies, every terminal on vss
-    for x in (X_MIRROR - 1.39, t[20] + 0.15 + 0.21):
+    for x in (X_MIRROR - 1.39, t[-1] + 0.15 + 0.21):
         device("nmos", x, Y_TAIL, "1u", "0.5u")
         for xs in (x + 0.15, x + 1.03):
-            box("Metal1", xs - 0.08, Y_TAIL + 1, xs + 0.08, VSS_RAIL[0] + 0.4)
-        box("GatPoly", x + 0.34, Y_TAIL + 1.18, x + 0.84, Y_TAIL + 1.48)
-        cut("Cont", x + 0.59, Y_TAIL + 1.33)
-        box("Metal1", x + 0.07, Y_TAIL + 1.2, x + 0.72, Y_TAIL + 1.46)
+            box("Metal1", xs - 0.08, top, xs + 0.08, VSS_RAIL[0] + 0.4)
+        box("GatPoly", x + 0.34, top + 0.18, x + 0.84, top + 0.48)
+        cut("Cont", x + 0.59, top + 0.33)
+        box("Metal1", x + 0.07, top + 0.2, x + 0.72, top + 0.46)
 
 
 # ----------------------------------------------------------------------------
