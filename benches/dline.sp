@@ -3,8 +3,9 @@
 * dline.sp    tap delays in both ranges, and the range-step settling
 * ----------------------------------------------------------------------------
 * Fine and coarse are two separate transients, each from its own operating
-* point, so a slow bias settle can never leak into the ratio. Two more
-* transients step rng between conversions, once each way, for the settling.
+* point, so a slow bias settle can never leak into the ratio. Four short
+* transients at IREF of 18 and 22 uA give the fixed part of the delay, and two
+* more step rng between conversions, once each way, for the settling.
 
 .param iref=20u
 .param rngv=0
@@ -39,8 +40,11 @@ XDUT   dp dn rng iref
 
 .save v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15)
 + v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15)
++ v(vsrc) v(xdut.xline.vbp)
 
 .control
+set filetype=binary
+
 * fine range
 tran 2p 3.2n
 meas tran tf0  when v(tp0)=v(tn0)   cross=1
@@ -59,6 +63,8 @@ meas tran tf12 when v(tp12)=v(tn12) cross=1
 meas tran tf13 when v(tp13)=v(tn13) cross=1
 meas tran tf14 when v(tp14)=v(tn14) cross=1
 meas tran tf15 when v(tp15)=v(tn15) cross=1
+meas tran vbp_fine_v find v(xdut.xline.vbp) at=0.45n
+write fine.raw v(vsrc) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15)
 
 * coarse range, a new operating point
 alterparam rngv=1
@@ -81,9 +87,33 @@ meas tran tc12 when v(tp12)=v(tn12) cross=1
 meas tran tc13 when v(tp13)=v(tn13) cross=1
 meas tran tc14 when v(tp14)=v(tn14) cross=1
 meas tran tc15 when v(tp15)=v(tn15) cross=1
+meas tran vbp_coarse_v find v(xdut.xline.vbp) at=0.45n
+write coarse.raw v(vsrc) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15)
+
+* reference current 18 and 22 uA, both ranges
+alterparam iref=18u
+alterparam rngv=0
+alterparam rngw=0
+reset
+tran 2p 3.2n
+write fine18.raw v(vsrc) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15)
+alterparam rngv=1
+alterparam rngw=1
+reset
+tran 2p 3.2n
+write coarse18.raw v(vsrc) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15)
+alterparam iref=22u
+reset
+tran 2p 3.2n
+write coarse22.raw v(vsrc) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15)
+alterparam rngv=0
+alterparam rngw=0
+reset
+tran 2p 3.2n
+write fine22.raw v(vsrc) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15)
 
 * range steps between conversions, fine to coarse, then coarse to fine
-set filetype=binary
+alterparam iref=20u
 alterparam rngv=0
 alterparam rngw=1
 reset
