@@ -1,20 +1,20 @@
 * ----------------------------------------------------------------------------
 * tdc_dcell.spice    current-steering differential delay cell
 * ----------------------------------------------------------------------------
-* The tail steers a fixed current between two PMOS current-source loads, so
-* each edge slews at about I/C and the delay follows the bias current.
+* The tail steers its current between two PMOS current-source loads, so each
+* edge slews at a bias current over the tap capacitance.
 
 .subckt tdc_dcell inp inn outp outn vbp vbn vdd vss
 
 * input pair
-XMINP  outn inp  tail vss sg13_lv_nmos w=1u   l=0.13u        $ sinks the load current near the rail, small gate load on the previous tap
-XMINN  outp inn  tail vss sg13_lv_nmos w=1u   l=0.13u        $ matches XMINP
+XMINP  outn inp  tail vss sg13_lv_nmos w=2u   l=0.13u ng=2   $ two 1 um fingers; with one, the taps crossed near the rail
+XMINN  outp inn  tail vss sg13_lv_nmos w=2u   l=0.13u ng=2   $ matches XMINP
 
-* tail
-XMTAIL tail vbn  vss  vss sg13_lv_nmos w=6u   l=0.26u ng=6   $ six units, twice the load current, so both edges slew alike
+* tail, four times the load current
+XMTAIL tail vbn  vss  vss sg13_lv_nmos w=12u  l=0.26u ng=6   $ six 2 um fingers; the fast falling edge pulls the crossing down from the rail
 
 * current-source loads, three bias units each
-XMLDP  outp vbp  vdd  vdd sg13_lv_pmos w=3u   l=0.26u ng=3   $ three units, sets the rising slew; 0.26 um cuts the output conductance that spread the range ratio
-XMLDN  outn vbp  vdd  vdd sg13_lv_pmos w=3u   l=0.26u ng=3   $ matches XMLDP
+XMLDP  outp vbp  vdd  vdd sg13_lv_pmos w=9u   l=0.26u ng=3   $ three 3 um units at about 22 uA/um, saturated down to 0.25 V on vbp
+XMLDN  outn vbp  vdd  vdd sg13_lv_pmos w=9u   l=0.26u ng=3   $ matches XMLDP
 
 .ends tdc_dcell
