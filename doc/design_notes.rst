@@ -1023,3 +1023,221 @@ setup slack at 500 MHz (the code output path at the slow corner), in about
 75 s. Sign-off run ci-4c45941 gave the same figures. The platform's slow and fast Liberty are at 1.08 V, 125 C and 1.32 V,
 -40 C, wider than the specification's corners, and are the only views of
 these cells on this machine.
+
+
+10. Headroom redesign
+=====================
+
+The cell keeps its class: an NMOS pair on a tail from vbn steers the tail
+current between two PMOS current-source loads from vbp, and vbp comes from a
+plain mirror of iref into switched PMOS diode units. The redesign gives the
+loads and the diode units a current density of about 22 uA/um, so that vbp
+sits near 0.25 V at the slow conditions, and sizes the tail for four load
+currents, so that the falling edge is quicker and the crossing moves down
+from the rail. The fine range uses 3 of 13 diode units.
+
+The design runs used the schematic core with 1.0 fF from every tap side to
+ground, the wiring budget of the core with its samplers under the taps, in a
+scratch copy of ``benches/dline.sp``. The committed deck carries no wiring,
+because the extraction of the drawn core provides it. Every figure of this
+section is schematic.
+
+10.1 Ledger
+-----------
+
+The tap capacitance was taken two ways. The ``dline`` deck was run with 0,
+1 and 2 fF on every tap side (fine and coarse transients of the deck at
+20 uA, scratch copies, final sizes), which gives the LSB sensitivity and the
+effective capacitance, LSB over sensitivity. Each device on a tap side was
+then driven alone by a 0.7 V/ns ramp, with its other terminals at their
+voltages at the crossing, and its mean current from 0.58 to 0.93 V gave its
+capacitance. The drain devices were held off, so their figure is junction
+and overlap capacitance, and the sampler was taken in precharge.
+
+The following table gives the ledger of one tap side with the final sizes.
+
+==================================  ========================  ============  ============
+Part                                Size                      ss_cold       ss, 1.08 V,
+                                                                            105 C
+==================================  ========================  ============  ============
+Load drains (XMLDP)                 3 x 3 um / 0.26 um        5.6 fF        5.7 fF
+Pair drain (XMINN)                  2 x 1 um / 0.13 um        1.3 fF        1.3 fF
+Next-cell pair gate (XMINP)         2 x 1 um / 0.13 um        2.8 fF        2.8 fF
+Sampler input (XMIP)                0.8 um / 0.25 um          2.2 fF        2.1 fF
+Wiring budget                                                 1.0 fF        1.0 fF
+Sum of the parts                                              12.9 fF       12.9 fF
+Effective, LSB over sensitivity                               14.7 fF       14.9 fF
+Fine LSB at 0 / 1 / 2 fF added                                34.79 /       38.57 /
+                                                              37.33 /       41.33 /
+                                                              39.88 ps      44.10 ps
+Sensitivity                                                   2.55 ps/fF    2.77 ps/fF
+==================================  ========================  ============  ============
+
+The effective capacitance exceeds the sum by about 2 fF. The single-device
+ramps leave out the Miller share of the pair's gate-to-drain overlap, whose
+two ends swing in opposite directions, and that is the likely rest. The load
+drains are the largest part, because the 22 uA/um that keeps vbp up costs
+about 3.7 fF a side over the former 1 um units. The LSB at
+ss, 1.08 V, 105 C is 1.21 times the LSB at tt, so the centre at tt and the
+capacitance a side set the slow-hot LSB together. The following table gives
+the fine LSB at slow-hot that each tt centre allows, at the final current
+and at the sensitivity above.
+
+=====================  =================  ====================================
+Fine LSB at tt         Fine LSB at        Capacitance that may still be added
+                       slow-hot           a side at slow-hot, to 42 / 45 ps
+=====================  =================  ====================================
+30 ps                  36.4 ps            2.0 fF / 3.1 fF
+34.0 ps (final)        41.3 ps            0.24 fF / 1.33 fF
+37.0 ps                45.0 ps            none
+=====================  =================  ====================================
+
+A 30 ps centre needs about a third more current than the final design,
+because the LSB follows about the square root of 1/IREF (section 10.2). A
+sampler input pair of twice its present gate area adds about 2.2 fF a
+side and takes the slow-hot LSB to about 47 ps, over the specification's
+45 ps, and four times the area adds about 6.6 fF and 18 ps. At the final
+current the sampler input can grow by about 1.3 fF a side (about 1.6 times
+its gate area) before the slow-hot LSB reaches 45 ps. A larger sampler needs
+more cell current, about a quarter more for twice its area at a 42 ps
+slow-hot LSB, which takes the line past the power aim.
+
+10.2 Attempts
+-------------
+
+Each attempt was a scratch transient of the ``dline`` deck's fine and
+coarse runs (ngspice on copies of the cells, schematic core, 1.0 fF a side),
+at tt and at ss, 1.08 V, 105 C (slow-hot below), with IREF of 18, 20 and
+22 uA where f is given. Power is the line and bias at rest at tt. The
+starting point gave 31.4 ps, a ratio of 1.92, a crossing of 0.74 to 0.76 of
+the supply and 19.6 mV/ps at tt, and 37.4 ps, 1.76, 0.80 to 0.86, 6.7 mV/ps
+and vbp of 0.119 V at slow-hot.
+
+1. Tail of nine units (three load currents). The slow-hot slope rose to
+   11.2 mV/ps, but the crossing stayed at 0.76 to 0.82 and the ratio fell to
+   1.64.
+2. Pair of two 1 um fingers on top of 1. The crossing at tt came to 0.56 to
+   0.66 and the slope to 29.4 mV/ps; slow-hot gave 42.1 ps, a ratio of 1.70,
+   a crossing of 0.68 to 0.70 and vbp of 0.119 V. f was 0.41 at tt.
+3. Load and diode units of 2 um, 11 and 5 units, 300 uA mirror. vbp rose
+   to 0.229 V at slow-hot, but the ratio fell to 1.58 at both conditions and
+   the fine LSB rose to 36.4 ps at tt.
+4. Load current cut to 120 uA with a tail of four load currents. The fine
+   LSB rose to 43.1 ps at tt and 49.0 ps at slow-hot, and the crossing
+   alternated from tap to tap (0.40 and 0.66 of the supply at tt). Pair
+   fingers of 2 um on top of it gave 59.3 ps at tt.
+5. Units of 1.5 um, tail of three and four load currents. Slow-hot gave
+   40.2 to 40.8 ps and a ratio of 1.84 to 1.85, with a crossing of 0.69 to
+   0.74 and vbp of 0.178 V.
+6. Units of 2.5 um with the tail as a switch (eight load currents). vbp was
+   0.263 V at slow-hot and f was 0.53 to 0.54 at all four conditions run, so
+   the ratio held at 1.575 to 1.601 with 8/3 units. With 13/3 units the
+   ratio was 2.01 at tt and at slow-hot, but the coarse tap delays alternated
+   by up to 35 % (crossing 0.23 to 0.67 at tt), because a tail in triode lets
+   the input common mode through.
+7. Pair of three 1 um fingers on 6. The slow-hot crossing came to 0.60 to
+   0.66, but the fine LSB rose to 45.2 ps there and the coarse delays
+   alternated by 40 %.
+8. Tail of two load currents in saturation and a pair of four 1 um fingers.
+   The tail node stayed above 0.2 V at the crossing, yet f was 0.45 and the
+   fine LSB 46.9 ps at tt and 52.3 ps at slow-hot.
+9. Units of 3 um at 200 uA with the tail as a switch. 33.1 ps and 64.0 ps
+   at tt, 40.2 ps and a ratio of 1.89 at slow-hot, but a crossing of 0.70 to
+   0.78 and coarse delays alternating by 29 %, at 6.0 mW.
+10. Units of 3 um at 200 uA with a tail of four load currents, the result
+    below. The coarse tap delays vary by at most 18 %, the crossing is 0.74
+    to 0.81 at slow-hot and the slope 14.3 mV/ps.
+
+The fixed part f stayed between 0.34 and 0.61 wherever it was measured. Over 18 to
+22 uA the fine LSB follows about the 0.4th to 0.6th power of 1/IREF, not
+1/IREF, so the count ratio was set from the measured ratio (13/3) rather
+than from 2.2.
+
+10.3 Result
+-----------
+
+The following table gives the ``dline`` figures of the final sizes from
+``signoff sim`` of a scratch configuration holding the five conditions and
+the deck with 1.0 fF on every tap side (``-j 2``). Power is the line and
+bias at rest at tt, from the scratch transients of section 10.2; the rest of
+the converter adds about 0.5 to 1 mW.
+
+=======================  =======  =======  =======  ===========  ===========
+Figure                   tt       ss_cold  ff_hot   ss, 1.08 V,  ss, 1.32 V,
+                                                    105 C        105 C
+=======================  =======  =======  =======  ===========  ===========
+Fine LSB (ps)            34.03    37.33    31.03    41.33        37.37
+Coarse LSB (ps)          66.02    71.25    59.76    78.27        71.00
+Ratio                    1.940    1.909    1.926    1.894        1.900
+Ratio at 18 / 22 uA      1.944 /  1.914 /  1.927 /  1.902 /      1.903 /
+                         1.936    1.904    1.924    1.886        1.898
+Fine LSB at 18 / 22 uA   35.55 /  39.01 /  32.37 /  43.09 /      38.97 /
+(ps)                     32.71    35.87    29.87    39.81        35.98
+Crossing, fine (of vdd)  0.66 to  0.75 to  0.56 to  0.74 to      0.66 to
+                         0.69     0.82     0.66     0.81         0.68
+Slope, fine (mV/ps)      29.3     15.3     38.2     14.3         29.5
+Crossing, coarse         0.38 to  0.53 to  0.31 to  0.50 to      0.37 to
+                         0.68     0.72     0.63     0.70         0.66
+f fine / coarse          0.59 /   0.58 /   0.60 /   0.61 /       0.60 /
+                         0.57     0.56     0.59     0.57         0.59
+vbp fine / coarse (V)    0.393 /  0.240 /  0.559 /  0.260 /      0.464 /
+                         0.552    0.382    0.740    0.429        0.643
+Settling (conversions)   1        1        1        1            1
+Fine INL (LSB)           0.012    0.051    0.039    0.038        0.008
+Power, line and bias     6.0 mW
+=======================  =======  =======  =======  ===========  ===========
+
+The specification's rows hold at every condition: the fine LSB is within 20
+to 45 ps and the ratio within 1.8 to 2.2, also at 18 and 22 uA. The design
+centre holds at tt (34.0 ps against 30 +- 4 ps, 66.0 ps against
+60 +- 8 ps), the slow-hot fine LSB is 41.3 ps against 42 ps, and the ratio
+lies within 1.85 to 2.15 everywhere. The slope is at least 14.3 mV/ps at
+every tap and condition, and the range step settles within one conversion.
+
+The following aims are not met, and the reasons stand in section 10.2:
+
+- The crossing stays above 0.65 of the supply at every condition but ff_hot
+  (0.82 at ss_cold). The pair would need three or more fingers,
+  which takes the slow-hot LSB past 45 ps at this current.
+- f is 0.56 to 0.61 against 0.25. The falling edge is set by the pair as much
+  as by the tail, so the LSB follows about the square root of 1/IREF. The
+  ratio is nevertheless flat (1.89 to 1.94) because f hardly moves with the
+  corner.
+- The tail is in triode at the crossing at the slow conditions. At
+  ss, 1.08 V, 105 C its drain sits at 0.076 V at the crossing of tap 8, with
+  vbn at 0.735 V, and the loads of the taps that cross highest (0.81 of the
+  supply) have about 0.2 V across them, at the edge of saturation.
+- vbp is 0.240 V at ss_cold against 0.25 V. The bias units would need about
+  5 % less current a unit, which costs about 3 % of LSB at tt.
+- The power of the line and bias at rest is 6.0 mW at tt, so the converter
+  will be near 6.5 to 7 mW against the aim of 6 mW (limit 8 mW). The line
+  draws about 270 uA a cell at rest against 200 uA of diode-unit current.
+- The coarse tap delays vary by up to 18 % between neighbours at tt
+  (coarse INL 0.18 LSB), because the coarse range starts from a low
+  crossing at tap 0 and settles down the line.
+
+The committed deck, without the wiring budget, gave the following figures
+(``signoff sim signoff/tdc.toml dline --corner tt,ss_cold,ff_hot
+--schematic -j 2``, which also runs each corner at 105 C and 1.08 and
+1.32 V). Every row of the configuration on the dline bench was met on the
+schematic.
+
+=============================  ========  ========  ========  ========  ========
+Figure                         tt        ss_cold   ff_hot    ss, 1.08  ss, 1.32
+                                                             V, 105 C  V, 105 C
+=============================  ========  ========  ========  ========  ========
+Fine LSB (ps)                  31.78     34.79     29.15     38.57     34.63
+Coarse LSB (ps)                61.07     65.55     55.67     72.01     65.13
+Ratio                          1.922     1.884     1.910     1.867     1.880
+Crossing, fine (of vdd)        0.68 to   0.74 to   0.56 to   0.73 to   0.67 to
+                               0.69      0.84      0.65      0.82      0.68
+Slope, fine (mV/ps)            31.0      16.1      40.9      15.0      31.5
+f fine / coarse                0.60 /    0.60 /    0.61 /    0.62 /    0.61 /
+                               0.57      0.56      0.60      0.57      0.59
+Settling (conversions)         1         1         1         1         1
+=============================  ========  ========  ========  ========  ========
+
+The planted range-pin fault (``tests/faults/range_pin_inverted.patch``) was
+written for eight diode units and no longer applies to the bias. It has not
+been redone on the 13 units, because its layout half must follow the
+redrawn line.
