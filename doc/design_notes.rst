@@ -1147,6 +1147,11 @@ and vbp of 0.119 V at slow-hot.
 10. Units of 3 um at 200 uA with a tail of four load currents, the result
     below. The coarse tap delays vary by at most 18 %, the crossing is 0.74
     to 0.81 at slow-hot and the slope 14.3 mV/ps.
+11. Tail fingers of 4 um on 10. 33.5 ps at tt, and 40.8 ps, a crossing of
+    0.72 to 0.79 and 15.3 mV/ps at slow-hot, but the coarse delays vary by
+    21 % at tt. Not taken.
+12. Tail at L = 0.5 um on 10. 41.7 ps, a crossing of 0.76 to 0.82 and
+    12.5 mV/ps at slow-hot, worse than 10.
 
 The fixed part f stayed between 0.34 and 0.61 wherever it was measured. Over 18 to
 22 uA the fine LSB follows about the 0.4th to 0.6th power of 1/IREF, not
