@@ -7,7 +7,7 @@
 .subckt tdc_dcell inp inn outp outn vbp vbn vdd vss
 
 * input pair
-XMINP  outn inp  tail vss sg13_lv_nmos w=2u   l=0.13u        $ two 1 um fingers; with one, the taps crossed near the rail
+XMINP  outn inp  tail vss sg13_lv_nmos w=2u   l=0.13u        $ one 2 um finger a side; at 1 um the taps crossed near the rail
 XMINN  outp inn  tail vss sg13_lv_nmos w=2u   l=0.13u        $ matches XMINP
 
 * tail, four times the load current
