@@ -45,7 +45,7 @@ MIRROR   = 22      # mirror fingers: XMREF on the centre two, XMMIR the rest
 
 Y_LOAD = 2.10                       # PMOS band: loads, diode units
 Y_PAIR = Y_LOAD + W_LOAD + 0.70     # NMOS band: input pair, range switches
-Y_TAIL = Y_PAIR + W_PAIR + 1.95     # NMOS band: tails, mirror
+Y_TAIL = Y_PAIR + max(W_PAIR, W_VBND) + 1.95   # NMOS band: tails, mirror
 Y_N    = Y_PAIR + 0.50              # tn jump track (Metal3)
 Y_P    = Y_PAIR + W_PAIR + 0.70     # tp jump track, clear of Y_N
 Y_VBP  = 1.36                       # vbp line (Metal3)
@@ -338,12 +338,12 @@ def vbn_unit(x):
 # ----------------------------------------------------------------------------
 
 def mirror():
-    # XMREF on the two fingers of the centre drain, XMMIR on the drains
-    # either side; sources on the even strips, so both ends are vss
+    # XMREF on the two fingers of the drain nearest the centre, XMMIR on
+    # the other drains; sources on the even strips, so both ends are vss
     device("nmos", X_MIRROR, Y_TAIL, f"{MIRROR}u", "0.5u", MIRROR)
     top = Y_TAIL + 1
     t = strips(X_MIRROR, 0.88, MIRROR + 1)
-    ref = MIRROR // 2
+    ref = MIRROR // 2 if MIRROR % 4 == 2 else MIRROR // 2 - 1
     for i, x in enumerate(t):
         if i % 2 == 0:
             box("Metal1", x - 0.08, top, x + 0.08, VSS_RAIL[0] + 0.4)
