@@ -2,16 +2,20 @@
 * ----------------------------------------------------------------------------
 * mm_sampler.sp    sampler aperture times by bisection on the clock delay
 * ----------------------------------------------------------------------------
-* Each sampler sees its own tap of the real line and its own clock through a
-* copy of a tree leaf driver. The aperture time is the clock crossing at which
-* the decision flips, less the tap crossing of the same transient. All 16
-* clock delays are bisected at once.
+* Each sampler of the core sees its own tap and its own clock through a copy
+* of a tree leaf driver. The aperture time is the clock crossing at which the
+* decision flips, less the tap crossing of the same transient. All 16 clock
+* delays are bisected at once.
 *
 * The samplers fire one after the other, each a little before its own tap
 * crosses, and a fired sampler loads its tap harder. Every later tap
 * therefore crosses later than with all clocks late, by about 1.8 ps more
 * per tap at tt, so the tap crossing is taken from the same transient and
 * never from the probe run.
+*
+* The differential slope of each tap at its crossing comes from the probe
+* run, where every sampler is still in precharge. The input-referred offset
+* of a sampler is its aperture difference to nominal times that slope.
 
 .param iref=20u
 .param tstart=50p
@@ -36,16 +40,13 @@ RSTP   sps    stp   200
 RSTN   sns    stn   200
 XIN    stp stn dp dn vdd 0 tdc_inbuf
 
-XLINE  dp dn rng iref
+* core, its samplers clocked from the ck pins
+XCORE  dp dn rng iref
++ ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
-+ vdd 0 tdc_delayline
-
-* estimated tap route to the samplers
-XROUTE
-+ tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
-+ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
-+ 0 tdc_taproute
++ vdd 0 tdc_core
 
 * ----------------------------------------------------------------------------
 * Clock drivers
@@ -139,25 +140,9 @@ XCL14  ck14 0 cparasitic c=1.5f
 XCL15  ck15 0 cparasitic c=1.5f
 
 * ----------------------------------------------------------------------------
-* Samplers and their output loads
+* Output loads
 * ----------------------------------------------------------------------------
-
-XS0    tp0  tn0  ck0  q0  qb0  vdd 0 tdc_sampler
-XS1    tp1  tn1  ck1  q1  qb1  vdd 0 tdc_sampler
-XS2    tp2  tn2  ck2  q2  qb2  vdd 0 tdc_sampler
-XS3    tp3  tn3  ck3  q3  qb3  vdd 0 tdc_sampler
-XS4    tp4  tn4  ck4  q4  qb4  vdd 0 tdc_sampler
-XS5    tp5  tn5  ck5  q5  qb5  vdd 0 tdc_sampler
-XS6    tp6  tn6  ck6  q6  qb6  vdd 0 tdc_sampler
-XS7    tp7  tn7  ck7  q7  qb7  vdd 0 tdc_sampler
-XS8    tp8  tn8  ck8  q8  qb8  vdd 0 tdc_sampler
-XS9    tp9  tn9  ck9  q9  qb9  vdd 0 tdc_sampler
-XS10   tp10 tn10 ck10 q10 qb10 vdd 0 tdc_sampler
-XS11   tp11 tn11 ck11 q11 qb11 vdd 0 tdc_sampler
-XS12   tp12 tn12 ck12 q12 qb12 vdd 0 tdc_sampler
-XS13   tp13 tn13 ck13 q13 qb13 vdd 0 tdc_sampler
-XS14   tp14 tn14 ck14 q14 qb14 vdd 0 tdc_sampler
-XS15   tp15 tn15 ck15 q15 qb15 vdd 0 tdc_sampler
+* Wire estimates from the core edge to the encoder, as in the analog top
 
 XWQ0   q0   0 cparasitic c=5f
 XWQ1   q1   0 cparasitic c=5f
@@ -175,31 +160,12 @@ XWQ12  q12  0 cparasitic c=5f
 XWQ13  q13  0 cparasitic c=5f
 XWQ14  q14  0 cparasitic c=5f
 XWQ15  q15  0 cparasitic c=5f
-XWB0   qb0  0 cparasitic c=5f
-XWB1   qb1  0 cparasitic c=5f
-XWB2   qb2  0 cparasitic c=5f
-XWB3   qb3  0 cparasitic c=5f
-XWB4   qb4  0 cparasitic c=5f
-XWB5   qb5  0 cparasitic c=5f
-XWB6   qb6  0 cparasitic c=5f
-XWB7   qb7  0 cparasitic c=5f
-XWB8   qb8  0 cparasitic c=5f
-XWB9   qb9  0 cparasitic c=5f
-XWB10  qb10 0 cparasitic c=5f
-XWB11  qb11 0 cparasitic c=5f
-XWB12  qb12 0 cparasitic c=5f
-XWB13  qb13 0 cparasitic c=5f
-XWB14  qb14 0 cparasitic c=5f
-XWB15  qb15 0 cparasitic c=5f
 
 .save v(vsrc)
 + v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15)
 + v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15)
 + v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(ck8) v(ck9) v(ck10) v(ck11) v(ck12) v(ck13) v(ck14) v(ck15)
-+ v(xs0.set_n) v(xs1.set_n) v(xs2.set_n) v(xs3.set_n) v(xs4.set_n) v(xs5.set_n) v(xs6.set_n) v(xs7.set_n)
-+ v(xs8.set_n) v(xs9.set_n) v(xs10.set_n) v(xs11.set_n) v(xs12.set_n) v(xs13.set_n) v(xs14.set_n) v(xs15.set_n)
-+ v(xs0.reset_n) v(xs1.reset_n) v(xs2.reset_n) v(xs3.reset_n) v(xs4.reset_n) v(xs5.reset_n) v(xs6.reset_n) v(xs7.reset_n)
-+ v(xs8.reset_n) v(xs9.reset_n) v(xs10.reset_n) v(xs11.reset_n) v(xs12.reset_n) v(xs13.reset_n) v(xs14.reset_n) v(xs15.reset_n)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 .control
 set num_threads=1
@@ -233,13 +199,15 @@ let resolution = 0.5e-12
 let steps = 14
 let probe = 1150
 
-* The decision is read from the StrongARM outputs (set_n below reset_n: the
-* clock came after the tap crossed) at the end of each run, because the
-* latch takes up to 1 ns to settle near a flip at ss_cold. Runs end this
-* long after tap 15 crosses in the probe run. At ss_cold the outputs then
-* have the final sign for every clock more than 0.1 ps from its flip.
-let margin = 0.4e-9
-let decided = 0.1
+* The decision is read from the latch output q (high: the clock came after
+* the tap crossed) at the end of each run. The StrongARM's own nodes are not
+* ports of the drawn core, so they are not probed. A StrongARM that has not
+* resolved holds both NAND outputs high and would read as a late clock, so
+* runs end 1 ns after tap 15 crosses in the probe run, the time that every
+* latch is given to settle at ss_cold. A q within 0.2 V of mid-supply at the
+* end counts as undecided.
+let margin = 1.0e-9
+let decided = 0.2
 
 setplot new
 set store = $curplot
@@ -255,6 +223,9 @@ let early_seen = vector(16)
 let late_seen = vector(16)
 let early_tap = vector(16)
 let late_tap = vector(16)
+let slope = vector(16)
+let aperture_mm = vector(16)
+let resolved = vector(16) * 0
 let undecided = 0
 let inconsistent = 0
 echo > bisection.log
@@ -291,6 +262,8 @@ while pass < 2
     set k = $&n
     meas tran tap$k when v(tp$k)=v(tn$k) cross=1 >> bisection.log
     meas tran pin$k when v(ck$k)=$&half rise=1 >> bisection.log
+    let rate$k = deriv(v(tp$k) - v(tn$k))
+    meas tran slope$k find rate$k at=tap$k >> bisection.log
     let n = n + 1
   end
   setplot $store
@@ -304,6 +277,7 @@ while pass < 2
     let trend[n] = tap[n] + shift[n]
     let launch[n] = probe * 1e-12
     let offset[n] = {$run}.pin$k - {$run}.tap$k
+    let slope[n] = {$run}.slope$k
     let early[n] = common_early
     let late[n] = common_late
     if pass = 1
@@ -347,7 +321,7 @@ while pass < 2
       set k = $&n
       meas tran tap$k when v(tp$k)=v(tn$k) cross=1 >> bisection.log
       meas tran pin$k when v(ck$k)=$&half rise=1 >> bisection.log
-      let final$k = v(xs{$k}.set_n)[last] - v(xs{$k}.reset_n)[last]
+      let final$k = v(q$k)[last] - half
       let n = n + 1
     end
     setplot $store
@@ -363,8 +337,8 @@ while pass < 2
       if abs(outputs) < decided
         let undecided = undecided + 1
       end
-      * set_n low: the clock came after the tap crossed
-      if outputs < 0
+      * q high: the clock came after the tap crossed
+      if outputs > 0
         let votes = votes + 1
         if late_seen[n] = 0 | got < late[n]
           let late[n] = got
@@ -436,14 +410,27 @@ while pass < 2
   while n < 16
     set k = $&n
     let shift[n] = last_tap[n] - tap[n]
+    let aperture = (early[n] + late[n]) / 2
+    let slope{$k}_{$tag}_mvps = slope[n] * 1e-9
     if early_seen[n] * late_seen[n] > 0
-      let aperture{$k}_{$tag}_ps = (early[n] + late[n]) / 2 * 1e12
+      let aperture{$k}_{$tag}_ps = aperture * 1e12
       let bracket{$k}_{$tag}_ps = (late[n] - early[n]) * 1e12
-      print aperture{$k}_{$tag}_ps bracket{$k}_{$tag}_ps
-      let total = total + (early[n] + late[n]) / 2
+      print aperture{$k}_{$tag}_ps bracket{$k}_{$tag}_ps slope{$k}_{$tag}_mvps
+      let total = total + aperture
       let count = count + 1
+      if pass = 0
+        let aperture_mm[n] = aperture
+        let resolved[n] = 1
+      else
+        if resolved[n] = 1
+          let offset{$k}_mv = (aperture_mm[n] - aperture) * slope[n] * 1e3
+          print offset{$k}_mv
+          let resolved[n] = 2
+        end
+      end
     else
       echo sampler $k not bracketed in the $tag pass
+      print slope{$k}_{$tag}_mvps
     end
     let n = n + 1
   end
@@ -459,5 +446,25 @@ end
 let undecided_runs = undecided
 let inconsistent_decisions = inconsistent
 print undecided_runs inconsistent_decisions
+
+* ---- input-referred offset ---------------------------------------------------
+* The sigma is left out unless every sampler was bracketed in both passes.
+let input_offset = vector(16) * 0
+let complete = 0
+let n = 0
+while n < 16
+  set k = $&n
+  if resolved[n] = 2
+    let input_offset[n] = offset{$k}_mv
+    let complete = complete + 1
+  end
+  let n = n + 1
+end
+if complete = 16
+  let offset_sigma_mv = stddev(input_offset)
+  print offset_sigma_mv
+else
+  echo offset sigma not taken, a sampler was not bracketed in both passes
+end
 quit
 .endc
