@@ -21,9 +21,12 @@ build/rtl/tdc_encoder_cosim.vvp: rtl/tdc_encoder.sv rtl/tdc_encoder_cosim.sv
 KLAYOUT     ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-layout: build/gds/tdc_delayline.gds doc/tdc_delayline_layout.png
+layout: build/gds/tdc_delayline.gds build/gds/tdc_sampler.gds doc/tdc_delayline_layout.png
 
 build/gds/tdc_delayline.gds: layout/tdc_delayline.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $<
+
+build/gds/tdc_sampler.gds: layout/tdc_sampler.py
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $<
 
 doc/tdc_delayline_layout.png: layout/tdc_delayline.py
