@@ -196,7 +196,7 @@ let common_steps = 3
 let nominal_width = 8e-12
 let reach = 8e-12
 let resolution = 0.5e-12
-let steps = 14
+let steps = 18
 let probe = 1150
 
 * The decision is read from the latch output q (high: the clock came after
@@ -418,10 +418,12 @@ while pass < 2
       print aperture{$k}_{$tag}_ps bracket{$k}_{$tag}_ps slope{$k}_{$tag}_mvps
       let total = total + aperture
       let count = count + 1
-      if pass = 0
+      let narrow = abs(late[n] - early[n]) le resolution
+      if pass = 0 & narrow
         let aperture_mm[n] = aperture
         let resolved[n] = 1
-      else
+      end
+      if pass = 1 & narrow
         if resolved[n] = 1
           let offset{$k}_mv = (aperture_mm[n] - aperture) * slope[n] * 1e3
           print offset{$k}_mv
@@ -448,7 +450,7 @@ let inconsistent_decisions = inconsistent
 print undecided_runs inconsistent_decisions
 
 * ---- input-referred offset ---------------------------------------------------
-* The sigma is left out unless every sampler was bracketed in both passes.
+* The sigma is left out unless every sampler was resolved in both passes.
 let input_offset = vector(16) * 0
 let complete = 0
 let n = 0
@@ -464,7 +466,7 @@ if complete = 16
   let offset_sigma_mv = stddev(input_offset)
   print offset_sigma_mv
 else
-  echo offset sigma not taken, a sampler was not bracketed in both passes
+  echo offset sigma not taken, a sampler was not resolved in both passes
 end
 quit
 .endc
