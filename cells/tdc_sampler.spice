@@ -7,14 +7,13 @@
 * ---- StrongARM --------------------------------------------------------------
 
 * tail and input pair
-XMT    tail     clk      vss      vss  sg13_lv_nmos w=3u l=0.13u ng=2     $ twice the current, shortens the decision delay, clk pin 3.6 fF
+XMT    tail     clk      vss      vss  sg13_lv_nmos w=3u l=0.13u ng=2     $ twice the width, clk pin 3.6 fF in precharge
 XMIP   drain_p  inp      tail     vss  sg13_lv_nmos w=1.6u l=0.25u        $ twice the area, input 1.9 fF in precharge
 XMIN   drain_n  inn      tail     vss  sg13_lv_nmos w=1.6u l=0.25u        $ matches XMIP
 
-* The sampler decides about 36 ps after its clock crosses at ss_cold, and
-* every spread of the tail and pair currents moves that delay. A slewing tap
-* turns the moved delay into an aperture offset, so the tail is sized for
-* speed as well as the pair for its threshold spread.
+* The tail is common to both sides, so its spread reaches the aperture
+* through the decision delay, which the wider tail shortens from 43 to 39 ps
+* at ss_cold.
 
 * The pair runs near threshold at the tap crossing (vdd/2). At l=0.25u it
 * carries about four times the current of a 0.13u device at ss, -20 C,

@@ -577,6 +577,72 @@ ss_cold    37.12 ps             42.50 ps             2.14
 ff_hot     31.86 ps             36.87 ps             2.00
 =========  ===================  ===================  ==============
 
+5.4 Sampler layout
+------------------
+
+The sampler is drawn by ``layout/tdc_sampler.py`` from the kit's PCells
+(``make build/gds/tdc_sampler.gds``). The script can also be imported, and
+its ``draw(layout)`` returns the cell, so that the core script can place
+18 copies under the line. The cell is 5.0 um wide and 13.335 um tall
+(66.7 um\ :sup:`2`), with its origin at the lower left corner. Every shape
+but the rails, wells and implants keeps 0.3 um from the side edges, and
+three copies abutted at the 5.0 um pitch pass the kit's DRC.
+
+The StrongARM is mirrored about x = 3.155 um, so that its inputs land where
+the line's tp and tn leave each slot. From the top down it holds the
+precharge devices, the cross-coupled PMOS, the regenerating NMOS and the
+input pair, and each input runs 5.9 um on Metal2 from the top edge to its
+gate contact above the pair. The regenerating NMOS and the cross-coupled
+PMOS of each side share one gate line, and the two sides cross over on
+Metal1 between them. The equalizer lies on its side in the centre, so that
+its drains reach their Metal2 on either side of the clk line. The tail and
+the two NAND gates of the latch sit in a band above the vss rail. The latch
+PMOS have a well of their own in that band, with an ntap fed from the vdd
+rail by a Metal1 strap along the left edge, because the 1.1 um left of the
+StrongARM could not hold the latch and its cross-coupling. The set_n and
+reset_n lines reach the latch on Metal2 at x = 0.83 and 1.30 um. Note that
+reset_n runs beside inp for 2.6 um at a 0.39 um gap, which the extraction
+of the core will show as coupling on tp.
+
+The following table gives the ports. Each is a pin shape and a label on
+its metal.
+
+=======  =======  ============  ===================================
+Port     Layer    x (um)        Edge
+=======  =======  ============  ===================================
+inp      Metal2   1.89          top
+inn      Metal2   4.42          top
+clk      Metal2   4.03          bottom
+q        Metal2   1.48          bottom
+qb       Metal2   3.01          bottom
+vss      Metal1   full width    bottom rail, y 0.14 to 0.94, ptap
+vdd      Metal1   full width    top rail, y 12.535 to 13.335, ntap
+=======  =======  ============  ===================================
+
+The wells span y 9.875 um to the top edge (StrongARM PMOS) and y 3.46 to
+5.14 um (latch PMOS). No Metal3 or above is drawn.
+
+DRC and LVS were run by ``signoff run`` on a scratch configuration of kind
+analog that holds the sampler alone, with ``--only drc,lvs`` and one thread.
+The kit's deck found no error, and netgen matched the layout to
+``cells/tdc_sampler.spice``. A second scratch configuration with three
+copies abutted gave no DRC error. The following failures were met while
+drawing.
+
+=====================================  ==========================================
+Failure                                Cause and fix
+=====================================  ==========================================
+DRC Cnt.e, Cnt.f, Gat.d at the tail    The clk contact sat under the tail
+                                       fingers. The gate bar moved 0.2 um lower
+                                       and the contact into it.
+DRC pSD.a and pSD.b                    The implants of the precharge devices and
+                                       the rotated equalizer left narrow gaps.
+                                       One pSD box now covers the PMOS rows.
+DRC NW.e                               The ntap under the vdd rail was 0.1 um
+                                       from the top of the well. It now ends
+                                       0.24 um inside.
+=====================================  ==========================================
+
 6. Crossings
 ============
 
@@ -872,6 +938,97 @@ femtofarad, and the LSB leaves its range long before. With this line the
 own aperture row is out of reach. The steeper tap crossing of the mend in
 section 7.4 is the way to it, and the specification's DNL at 3 sigma, which
 the share serves, is met.
+
+
+7.6 Sampler against the redesigned slope
+----------------------------------------
+
+The sampler is resized for the slope of the redesigned cell (at least
+12 mV/ps at every corner) and a fine LSB near 30 ps. The aperture share of
+0.025 LSB then asks for an input-referred offset sigma of about
+0.025 x 12 mV/ps x 30 ps = 9 mV. Because the line in the project is still
+today's (7 to 10 mV/ps at ss_cold), the sampler bench states each
+sampler's offset in mV, the aperture difference to nominal times the tap's
+differential slope at its crossing, so that the figure carries over to the
+new cell.
+
+``benches/mm_sampler.sp`` now drives the drawn core netlist (``tdc_core``,
+its samplers clocked from the ck pins) with the leaf driver copies as
+before. It prints each sampler's aperture time, the slope of its tap at the
+crossing (``slope<k>_nom_mvps``, from the probe run, where every sampler is
+in precharge), its offset (``offset<k>_mv``) and ``offset_sigma_mv``. The names
+that ``tdcmeas/mismatch.py`` and ``tdcmeas/modelbench.py`` read are kept.
+The decision is read from q, because the StrongARM's own nodes are not
+ports of the drawn core. The first run ended 0.4 ns after tap 15 crossed,
+as before, and gave offsets up to 214 mV at tt: a StrongARM that has not
+resolved holds both NAND outputs high, so q read as a late clock. The runs
+now end 1 ns after tap 15 crosses. With the larger input pair the sample's
+pass at tt left samplers 12 to 15 unresolved after its 14 steps (brackets
+up to 1.1 ps), so the search now takes up to 18 steps, and the offset sigma
+is printed only when every bracket is within 0.5 ps.
+
+The attempts below were run with ``signoff sim`` on a scratch
+configuration that holds the core's schematic files, ``cells/tdc_inbuf.spice``
+and this bench alone (``mm_sampler --corner ss_cold --schematic --samples 3``,
+seeds 1 to 3). The input and clk capacitances come from an AC run of one
+sampler at a common mode of 0.9 V, in precharge and while evaluating. The
+LSB is the nominal tap-to-tap delay of the same runs.
+
+============================  =====================  ==================  ===========  ===========  =======
+Sizes (ss_cold)               Offset sigma (mV)      Aperture sigma      Input        clk          LSB
+                              samples 1, 2, 3        (ps)                (fF)         (fF)
+============================  =====================  ==================  ===========  ===========  =======
+Today: tail 1.5/0.13,         43.8 / 32.2 / 32.7     4.53 / 3.07 / 3.41  1.0 / 2.7    2.5 / 3.5    29.2 ps
+pair 0.8/0.25
+1. Tail 3/0.13, 2 fingers     32.8 / 34.6 / 30.0     3.37 / 3.29 / 3.18  1.0 / 2.7    3.5 / 5.8    29.2 ps
+2. As 1, pair 1.6/0.25        30.4 / 27.3 / 30.0     3.52 / 2.98 / 3.53  1.9 / 5.4    3.6 / 5.8    33.1 ps
+3. As 2, precharge 0.4/0.26   28.8 / 25.9 / 26.2     3.33 / 2.79 / 3.10  1.9 / 5.4    5.6 / 6.5    33.1 ps
+4. As 2, regen 2/0.26,        28.1 / 26.3 / 25.2     3.22 / 2.84 / 2.98  1.9 / 5.4    3.6 / 5.8    33.1 ps
+cross pair 1.2/0.26
+============================  =====================  ==================  ===========  ===========  =======
+
+Attempt 2 is the one drawn and kept in ``cells/tdc_sampler.spice``. At tt
+the same bench gave 31.8, 30.7 and 31.3 mV (1.54, 1.51 and 1.56 ps, or
+0.048 LSB of 31.7 ps, at a tap slope near 20 mV/ps). Attempt 3 costs 2 fF
+more on each clk pin for 5 to 12 % less spread, and attempt 4, 5 to 16 %
+less, would need the cell redrawn about 1.6 um taller and slows the
+decision (9 to 20 undecided runs a sample against 4 to 9).
+
+Three findings set the limit. The mismatch of one group at a time (the
+kit's ``mm_ok = 0`` on every other device, sizes of attempt 2, samples 1
+and 2) gave 19.6 and 15.1 mV for the input pair alone, 23.2 and 17.4 mV for
+the regenerating and cross-coupled pairs alone and 10.1 and 8.0 mV for the
+tail alone, so the pair and the latch must shrink together. The tail is
+common to both sides and acts mainly through the decision delay, which at
+ss_cold is 43 ps after the clock crossing with today's sizes, 39 ps with the
+wider tail and 35 ps with attempt 2 (nominal aperture of sampler 8).
+Second, the spread behaves as an input voltage: the figures at tt and at
+ss_cold agree within 15 % while the tap slopes differ by about 2.4 times, so
+the mV figures carry over to the redesigned slope. Third, a static bench of 32 samplers, with the input
+bisected at a fixed common mode of 0.9 V, read about half of that for
+today's sizes (15.3 and 17.0 mV at ss_cold, 14.5 and 16.4 mV at tt), so
+only a bench with a slewing tap gives the offset that counts.
+
+The share is therefore out of reach within the ledger. With the latch
+halved as well, the pair would have to give about 6 mV alone, which takes
+five to ten times its present area. In precharge that is some 7 to 17 fF
+more on each tap side, or 30 to 70 ps of LSB at ss_cold at the 4.3 ps/fF
+that attempt 2 showed (29.2 to 33.1 ps for 0.9 fF). Attempt 2 is the best
+that an input capacitance of twice today's keeps, with an aperture sigma of
+3.0 to 3.5 ps at ss_cold, about 0.1 LSB against the share of 0.025 LSB. The
+row mismatch_aperture stays listed with these figures.
+
+The decision was checked on one sampler of attempt 2 at ss_cold, with a tap
+ramp of 12 mV/ps crossing at a set time after the clock edge (scratch deck,
+nominal devices). At a common mode of 0.9 V, a crossing within 2 ps of the
+flip set the outputs 0.78 ns after the clock edge. At 0.54 V, near the
+crossing that the redesigned cell aims at, the input pair runs close to its
+threshold: about 4 ps from the flip the outputs settled after 0.93 ns, and
+a crossing nearer the flip had not settled 2.2 ns after the edge. A
+redesigned cell that crosses near mid-supply therefore needs the sampler's
+decision time checked again before the capture window at ss_cold is relied
+on. Undecided bisection runs at ss_cold fell from 23 to 39 a sample to 4
+to 9.
 
 
 8. Real-number model
