@@ -992,10 +992,10 @@ the same bench gave 31.8, 30.7 and 31.3 mV (1.54, 1.51 and 1.56 ps, or
 0.048 LSB of 31.7 ps, at a tap slope near 20 mV/ps), against 45.1, 38.0
 and 36.8 mV (1.94, 1.63 and 1.60 ps, LSB 27.8 ps) with today's sizes. At
 ff_hot it gave 34.4, 35.7 and 29.6 mV (1.20, 1.26 and 1.05 ps, LSB
-29.4 ps). Attempt 3 costs 2 fF
-more on each clk pin for 5 to 12 % less spread, and attempt 4, 5 to 16 %
-less, would need the cell redrawn about 1.6 um taller and slows the
-decision (9 to 20 undecided runs a sample against 4 to 9).
+29.4 ps). Attempt 3 costs 2 fF more on each clk pin for 5 to 12 % less
+spread, and attempt 4, 5 to 16 % less, would need the cell redrawn about
+1.6 um taller and slows the decision (9 to 20 undecided runs a sample
+against 4 to 9).
 
 Three findings set the limit. The mismatch of one group at a time (the
 kit's ``mm_ok = 0`` on every other device, sizes of attempt 2, samples 1
