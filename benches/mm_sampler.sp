@@ -189,8 +189,11 @@ set num_threads=1
 * from the tap drifts that the sample's pass ended with.
 *
 * A sampler whose decisions all fall on one side has that bound moved out by
-* reach, so a bracket that missed its flip still closes.
-let center = -30e-12
+* reach, so a bracket that missed its flip still closes. The common bracket
+* is centred on the aperture times of the drawn core, -60 ps at ff_hot to
+* -80 ps at ss_cold: centred at -30 ps, one sampler at ss_cold ran out of
+* steps while it walked out to its flip.
+let center = -70e-12
 let width = 64e-12
 let common_steps = 3
 let nominal_width = 8e-12

@@ -13,11 +13,11 @@
 .param iref=20u
 .param tper={1e-6/fs_mhz}
 .param step=2p
-.param dtlo=-330p
-.param dthi=530p
+.param dtlo=-388p
+.param dthi=394p
 .param nramp={floor((dthi-dtlo)/step+0.5)+1}
 .param njump=20
-.param jlo=-330p
+.param jlo=-360p
 .param jhi=530p
 .param tfirst={2*tper}
 .param tswitch={tfirst+(nramp-1)*tper+dthi+tper/2+20p}

@@ -44,14 +44,29 @@ def defaults(text):
     return found
 
 
-def settings(text):
-    """Deck defaults with the sign-off tool's conditions laid over them."""
+# Ramp span of each corner: code edges 1 to 15 of the drawn core with
+# 2.4 LSB to spare at each end, from the model set by nominal block runs at
+# that corner. The deck's own dtlo and dthi hold the union, for a corner not
+# listed here, and a span that the sign-off run sets stands over both.
+SPANS = {
+    "tt":      ("-284p", "394p"),
+    "ss_cold": ("-388p", "346p"),
+    "ff_hot":  ("-238p", "380p"),
+}
+
+
+def settings(text, corner=None):
+    """Deck defaults with the corner's span and the sign-off tool's
+    conditions laid over them."""
     values = defaults(text)
     given = {}
     for key, value in os.environ.items():
         name = key.removeprefix("SIGNOFF_").lower()
         if key.startswith("SIGNOFF_") and name in values and name != "vdd":
             given[name] = value
+    corner = corner or os.environ.get("SIGNOFF_CORNER")
+    if corner in SPANS and not {"dtlo", "dthi"} & set(given):
+        values["dtlo"], values["dthi"] = SPANS[corner]
     return values | given, given
 
 

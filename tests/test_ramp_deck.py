@@ -65,3 +65,52 @@ def test_gap_conversion_has_no_stop(fs_mhz):
     first_jump = min(v["jlo"] + share * span for share in trains.values())
     assert v["tjump"] < gap_start + tper + first_jump
     assert gap_start + tper + first_jump >= gap_start + tper / 2
+
+
+# ----------------------------------------------------------------------------
+# Span of each corner
+# ----------------------------------------------------------------------------
+
+from tdcmeas import rampbench  # noqa: E402
+
+
+def clear_signoff(monkeypatch):
+    for key in list(__import__("os").environ):
+        if key.startswith("SIGNOFF_"):
+            monkeypatch.delenv(key)
+
+
+@pytest.mark.parametrize("corner", sorted(rampbench.SPANS))
+def test_corner_takes_its_own_span(monkeypatch, corner):
+    clear_signoff(monkeypatch)
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    values, given = rampbench.settings(DECK.read_text())
+    assert (values["dtlo"], values["dthi"]) == rampbench.SPANS[corner]
+    assert not given
+
+
+def test_deck_span_holds_every_corner_span(monkeypatch):
+    clear_signoff(monkeypatch)
+    values, _ = rampbench.settings(DECK.read_text())
+    low, high = rampbench.number(values["dtlo"]), rampbench.number(values["dthi"])
+    for first, last in rampbench.SPANS.values():
+        assert low <= rampbench.number(first) and rampbench.number(last) <= high
+    lows = sorted(rampbench.number(first) for first, _ in rampbench.SPANS.values())
+    assert lows[0] < lows[-1]
+
+
+def test_span_given_by_the_run_stands(monkeypatch):
+    clear_signoff(monkeypatch)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    monkeypatch.setenv("SIGNOFF_DTLO", "-1.7n")
+    monkeypatch.setenv("SIGNOFF_DTHI", "-0.9n")
+    values, given = rampbench.settings(DECK.read_text())
+    assert (values["dtlo"], values["dthi"]) == ("-1.7n", "-0.9n")
+    assert given == {"dtlo": "-1.7n", "dthi": "-0.9n"}
+
+
+def test_unknown_corner_keeps_the_deck_span(monkeypatch):
+    clear_signoff(monkeypatch)
+    monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
+    values, _ = rampbench.settings(DECK.read_text())
+    assert (values["dtlo"], values["dthi"]) == ("-388p", "394p")
