@@ -44,7 +44,7 @@ XMSW13 pd13 rng  vbp  vss sg13_lv_nmos w=1u   l=0.13u        $ on in the coarse 
 * vbn branch
 XMPN1  vbn  vbp  vdd  vdd sg13_lv_pmos w=3u   l=0.26u        $ two units, 160 uA in the fine range
 XMPN2  vbn  vbp  vdd  vdd sg13_lv_pmos w=3u   l=0.26u        $ second unit
-XMND   vbn  vbn  vss  vss sg13_lv_nmos w=2u   l=0.26u        $ vbn diode, one tail finger at two units, so the tail carries four loads' worth
+XMND   vbn  vbn  vss  vss sg13_lv_nmos w=2u   l=0.26u        $ vbn diode, one tail finger at two units' current, so the tail asks for four load currents
 
 * decoupling
 XMCP   vdd  vbp  vdd  vdd sg13_lv_pmos w=10u  l=5u           $ about 0.7 pF, holds vbp through the 17 edges

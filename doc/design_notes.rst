@@ -1496,6 +1496,66 @@ Settling (conversions)         1         1         1         1         1
 =============================  ========  ========  ========  ========  ========
 
 The planted range-pin fault (``tests/faults/range_pin_inverted.patch``) was
-written for eight diode units and no longer applies to the bias. It has not
-been redone on the 13 units, because its layout half must follow the
-redrawn line.
+written for eight diode units. It is redone on the 13 units: the three fine
+units go on rng and the ten others on vdd, in ``cells/tdc_bias.spice`` and in
+the layout script's switch table alike, so that its build redraws the core
+with the fault.
+
+10.4 Drawn core and the extracted taps
+--------------------------------------
+
+The core, ``tdc_core``, is drawn by ``layout/tdc_core.py``: the line of
+``layout/tdc_delayline.py`` with the sizes above (finger widths and counts
+are constants at the top of that script), and below it 18 samplers of
+``layout/tdc_sampler.py`` at the 5 um cell pitch, the outer two in
+precharge with their inputs on vdd. Each sampler hangs from the line's vdd
+rail, so the two rails and wells merge, and its vss rail reaches the line's
+vss rail through a strap at the output end. The first drawing of the new
+sizes passed DRC and LVS as it stood.
+
+Cause of the first failure. The first extraction of the core, with the
+sampler pair at twice its area (1.6 um by 0.25 um) and the taps on
+Metal2, gave 5.13 fF (tp) and 4.35 fF (tn) of wiring a tap side, and a
+fine LSB of 49.6 ps at ss, 1.08 V, 105 C (``signoff sim
+signoff/tdc_core.toml dline --corner ss_hot``), against the locked 45 ps.
+The ledger had counted 1.0 fF of wiring. The extracted capacitors of tap 8
+(tp side) show where it lies: 1.0 fF to vdd (the load source strips of the
+PCell beside the drain strips, and the rails), 0.77 fF to vss and the
+substrate, 0.6 fF to tn of the previous tap (its gate route and landing
+beside the pair), 0.49 fF to its own partner, and 0.3 fF each to vbp and to
+the cell tails. Most of it is the contact strips of 3 um devices and the
+crossings that every tap must make, not the run to the sampler.
+
+Each following attempt was one extraction and one ``dline`` run at
+ss, 1.08 V, 105 C (``signoff sim signoff/tdc_core.toml dline --corner
+ss_hot``), all extracted.
+
+==============================================  ==========  =========  =======  ==========
+Attempt                                         Wiring, tp  Fine LSB   Ratio    Slope
+                                                (fF)        (ps)                (mV/ps)
+==============================================  ==========  =========  =======  ==========
+1. Taps on Metal4 over the loads and samplers   4.81        49.1
+2. 1 on 1, sampler pair back at 0.8 um          4.78        46.9
+3. 2 with load and diode units of 2 um          4.38        45.9
+4. 2 with a 1.5 um pair and 220 uA              4.65        44.5       1.93     7.8
+5. 2 with units of 2.5 um and 220 uA            4.58        44.8       2.13     14.9
+6. 2 with 240 uA (chosen)                       4.78        43.2       1.99     13.1
+7. 5 with 240 uA                                4.58        42.8       2.14     14.5
+==============================================  ==========  =========  =======  ==========
+
+Fix. The taps run down on Metal4, the sampler input pair stays at
+0.8 um by 0.25 um, and the bias mirror gives 240 uA (24 fingers against
+the reference's 2) instead of 200 uA. The narrower pair of attempt 4 halved
+the slow-hot slope, and the 2.5 um units of attempt 7 raised the ratio
+towards 2.2, so the chosen design keeps the cell of section 10.3 at the
+higher current. At 240 uA vbp is 0.23 V at ss, 1.08 V, 105 C, below the
+0.25 V that the redesign aimed at, and a short whole-converter ramp at tt
+(41 conversions and 20 jumps, extracted core) drew 7.37 mW against the
+specification's 8 mW. The wiring stays above its own 1.0 fF row; reaching it
+needs a cell whose drains are not 3 um contact strips beside supply strips,
+which the headroom of section 10.3 rules out at this pitch.
+
+The same short ramps (``signoff sim signoff/tdc.toml ramp`` with the span
+and rate set by ``--at``) took 12.7 s of CPU a conversion at tt and 11.8 s
+at ss_cold on the extracted core, against 9.9 to 11.2 s with the former
+extracted line.
