@@ -348,7 +348,7 @@ draws the taps and the rails. ``make layout`` writes
 Cells DL, D0 to D15 and D16 sit in one row at one pitch, so every tap sees
 the same neighbours. Each sampler sits directly under its cell at the same
 pitch, with its inputs below the tap drains, so the tap wiring is a short
-vertical Metal2 run of the same length on every tap. tp and tn of a tap run
+vertical Metal4 run of the same length on every tap. tp and tn of a tap run
 at least 1 um apart, and no tap crosses its partner. The dummy samplers sit
 in precharge with both inputs on vdd, so that the end samplers see the same
 neighbours as the rest. The clock pins ck0 to ck15 and the latch outputs t0

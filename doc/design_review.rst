@@ -211,7 +211,7 @@ the item stands in ``signoff/pending``.
        side is a few fF.
      - medium
      - Each sampler is drawn directly under its tap, so the tap wiring is a
-       short vertical Metal2 run of the same length on every tap. tp and tn
+       vertical Metal4 run of the same length on every tap. tp and tn
        run at least 1 um apart, and no tap crosses its partner. The budget
        is set against the LSB at ss_cold and at ss, 1.08 V, 105 C (R14).
      - Bench ``tapcap`` on the extracted core (own rows tap_wiring and

@@ -44,14 +44,17 @@ def defaults(text):
     return found
 
 
-# Ramp span of each corner: code edges 1 to 15 of the drawn core with
-# 2.4 LSB to spare at each end, from the model set by nominal block runs at
-# that corner. The deck's own dtlo and dthi hold the union, for a corner not
-# listed here, and a span that the sign-off run sets stands over both.
+# Ramp span of each corner: code edges 1 to 15 of the drawn core with about
+# 2.6 LSB to spare at each end, from the whole-converter ramps at tt and
+# ff_hot and from the model and the top edge of a ramp at ss_cold. The
+# ramp's 20 ps largest step puts its edges up to 0.35 LSB later than the
+# model's at ss_cold, where 2.3 LSB from the model left 1.95. The deck's own
+# dtlo and dthi hold the union, for a corner not listed here, and a span that
+# the sign-off run sets stands over both.
 SPANS = {
-    "tt":      ("-284p", "394p"),
-    "ss_cold": ("-388p", "346p"),
-    "ff_hot":  ("-238p", "380p"),
+    "tt":      ("-286p", "408p"),
+    "ss_cold": ("-396p", "372p"),
+    "ff_hot":  ("-240p", "396p"),
 }
 
 

@@ -113,4 +113,4 @@ def test_unknown_corner_keeps_the_deck_span(monkeypatch):
     clear_signoff(monkeypatch)
     monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
     values, _ = rampbench.settings(DECK.read_text())
-    assert (values["dtlo"], values["dthi"]) == ("-388p", "394p")
+    assert (values["dtlo"], values["dthi"]) == ("-396p", "408p")
