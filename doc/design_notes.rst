@@ -482,6 +482,49 @@ Levers that keep every row and corner are a sampler deck that runs its
 mismatch and nominal passes as two processes, which halves the wall time
 of each model run, and fewer warm-up conversions in the ramp segments.
 
+4.3 Run with the drawn core and its samplers
+--------------------------------------------
+
+The whole ``.ci/run`` of revision 52cf343, named ci-52cf343 in the
+datasheet, ran on a clean clone with an empty HOME, with ``signoff run -j 4
+signoff/tdc.toml`` and ``signoff run -j 2 signoff/tdc_core.toml`` side by
+side. The run folder times below are wall times on the shared machine, from
+the start of the spec check. For about twelve minutes near its end four
+scratch model runs (section 10.6) shared the machine with it, which
+lengthened the model, agree and slow-hot runs.
+
+===============================================  ======================================
+Check or run                                     Time
+===============================================  ======================================
+set-up, RTL, layout, pytest, encoder test        about 1 min
+tdc_core: DRC, LVS, extraction, dline at four    1316 s for the spec check, alongside
+ corners, tapcap, rules, dropped-dummy fault
+tdc: all six ramps, 250 and 500 MS/s             started together, ended at 44.6 to
+                                                 51.2 min (tt 49.0, ss_cold 51.2,
+                                                 ff_hot 46.0 at 250 MS/s)
+ dline tt / ss_cold / ff_hot                     401 / 368 / 403 s, from 49 min
+ model, 9 samples                                129 to 474 s each, 57 to 85 min
+ encoder / flow                                  2 / 102 s
+ agree (block runs and 8-segment ramp)           ended after 80 min
+ ramp early STOP, tt / ss_cold                   ended at 93 and 94 min
+ dline ss, 105 C, 1.08 V                         602 s, from 85 min
+===============================================  ======================================
+
+The ramps ran at 12.9 to 14.6 s of CPU a conversion (tt 14.6, ss_cold
+13.8, ff_hot 14.4 at 250 MS/s; 12.0 to 12.9 at 500 MS/s) with 24 ngspice
+processes on eight cores, against 12.7 and 11.8 s in the short ramps on a
+quieter machine (section 10.4) and 9.9 to 11.2 s with the former line. The
+spans of section 10.5 give 348, 385 and 319 conversions. The run passed
+95 minutes in its spec check before the slow-hot and early-STOP runs and
+the faults were done, above the 80 minute aim and close to the 120 minute
+limit of CI. Most of the CPU lies in the six ramps, whose conversions
+cost about 30 % more than with the former line, and the dline deck doubled
+its length with the reference sweep that the fixed-part row needs at every
+corner. Levers that keep every row and corner, not tried in this revision,
+are shorter range-step transients in the dline deck (the bias settles in
+one conversion), the agree ramp started first, and the model's sampler
+deck with fewer bisection steps once its brackets start on the flips.
+
 5. Drawn core
 =============
 
@@ -1559,3 +1602,70 @@ The same short ramps (``signoff sim signoff/tdc.toml ramp`` with the span
 and rate set by ``--at``) took 12.7 s of CPU a conversion at tt and 11.8 s
 at ss_cold on the extracted core, against 9.9 to 11.2 s with the former
 extracted line.
+
+10.5 Ramp span of each corner
+-----------------------------
+
+The ramp used one span for every corner, wide enough for the corner with
+the earliest first edge and the one with the latest last edge. With the
+drawn core the offset t0 moves by about 100 ps from ss_cold to ff_hot, so
+one span would cost 392 conversions a run where each corner needs 310 to
+370. The ramp bench therefore takes the span of its corner from a table in
+``tdcmeas/rampbench.py``, the deck's own span is the union of the three,
+and a span that a row sets (the early-STOP case) stands over both.
+
+Cause of the failure. The first table was set from the model at each
+corner, set by nominal block runs (``signoff sim signoff/tdc.toml model
+--corner C --samples 0``), with 2.4 LSB to spare. In the first whole run on
+the drawn core the ramp at ss_cold gave no figures: it ended 1.95 LSB above
+its last edge, not 2.0. The ramp runs at a 20 ps largest time step, which
+puts its code edges up to 16 ps late against the 2 ps runs that set the
+model (section 2.5), and at ss_cold its edge 15 lay 13 ps (0.34 LSB) later
+than the model's. The ramps at tt and ff_hot gave their figures, with
+2.2 LSB to spare at the top.
+
+Fix. The spans now hold about 2.6 LSB on each side of the edges that the
+whole-converter ramps gave at tt and ff_hot, and of the model's first edge
+and the ramp's last edge at ss_cold: -286 to 408 ps at tt, -396 to 372 ps at
+ss_cold and -240 to 396 ps at ff_hot, 348, 385 and 319 conversions. The
+bench's tests check that each corner takes its own span, that the deck's
+span holds all three and that a span set by the run stands.
+
+10.6 Sampler aperture spread at ss_cold
+---------------------------------------
+
+Failure. In sign-off run ci-52cf343 the model bench gave a fine-range DNL
+at 3 sigma of 1.42, 1.17 and 1.32 LSB at ss_cold (three samples), against
+the specification's 0.7 LSB, with a sampler aperture sigma of 0.25 to
+0.31 LSB (10 to 12 ps). At tt and ff_hot the same bench gave 0.22 to
+0.30 LSB, with aperture sigmas of 0.031 to 0.041 LSB, and the cell and skew
+sigmas held their shares at every corner (cell 0.009 to 0.044 LSB, skew
+0.014 to 0.035 LSB). The row was met by the former line (0.608 LSB at
+ss_cold), so the redesigned core fails it.
+
+Cause, as far as the runs show. The spread comes from a few samplers in
+each sample whose flip moves by 18 to 30 ps (samplers 1, 3, 12 and 15 of
+the first sample), not from a broad spread, and the sampler deck counted
+167 to 208 runs in which a latch had not decided 1 ns after the last tap
+crossed, against 16 to 23 at tt and 29 to 39 at ff_hot. The taps of the redesigned cell
+cross at 0.74 to 0.82 of the supply at ss_cold, where the StrongARM's
+input pair is far into strong inversion, so its drains fall quickly and
+regeneration starts from a small difference, slowly and with the latch's
+own mismatch in control. A time shift of 25 ps is an input offset of
+about 400 mV at the tap slope of 15 mV/ps, which no threshold mismatch
+gives; it is a slow decision, and in the converter such a sampler is
+undecided at the capture edge near its flip.
+
+Attempt. The sampler's tail was taken back to 1.5 um (two 0.75 um
+fingers, drawn with the latch band kept in place, DRC and LVS clean):
+``signoff sim signoff/tdc.toml model --corner ss_cold --schematic
+--samples 2`` gave 0.24 LSB of aperture sigma and 1.55 LSB at 3 sigma,
+against 0.34 and 1.82 LSB with the 3 um tail in the same scratch run, so
+the tail is not the cause and the change was not kept.
+
+Open. The row needs the taps to cross lower at the slow corner (the
+crossing rows of this section), or a sampler whose decision stays fast at
+a high input common mode, for example with PMOS inputs, and a sampler deck
+that keeps a latch undecided at the capture edge apart from its threshold.
+None of these was done in this revision, so the specification's row
+dnl_3sigma_model is missed at ss_cold.

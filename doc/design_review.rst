@@ -84,12 +84,12 @@ the item stands in ``signoff/pending``.
        devices in the tree.
      - Own rows mismatch_cell, mismatch_skew and mismatch_aperture, each
        share in LSB of the same run at tt, ss_cold and ff_hot with three
-       samples (benches ``mm_line``, ``mm_tree``, ``mm_sampler``). The skew
-       holds its share; the cell misses at ss_cold and the aperture at every
-       corner, both listed (design notes, section 7). The model bench puts
-       the sigmas together, and its row dnl_3sigma_model is met at every
-       corner once the sampler's latch devices were enlarged (design notes,
-       section 7.5).
+       samples (benches ``mm_line``, ``mm_tree``, ``mm_sampler``). On the
+       redesigned core the cell and skew shares are met at every corner and
+       the aperture share is missed at every corner (listed). The model
+       bench puts the sigmas together; its row dnl_3sigma_model is met at tt
+       and ff_hot and missed at ss_cold, 1.42 LSB in run ci-52cf343 (design
+       notes, section 10.6).
    * - R7
      - Leaves that share a tree driver are correlated, so a model of
        independent leaves underestimates code 7.
@@ -172,13 +172,13 @@ the item stands in ``signoff/pending``.
        ramp span ends short of 2 LSB past edge 15 there.
      - high
      - Confirmed on the extracted line: 47.8 ps at ss, 1.08 V, 105 C and
-       45.4 ps at ss, 1.32 V, 105 C, against 45 ps. The fine range runs out
-       of headroom there (vbp at 0.12 V, the bias mirror in triode). Not
-       mended yet. The ramp span is set from the extracted edges.
-     - Own rows lsb_fine_slow_hot (unmet, listed in ``signoff/pending``
-       with three recorded attempts, design notes section 6.4) and
-       lsb_ratio_slow_hot (met, 1.86 and 1.97) on ``dline``; crossings
-       tables in the design notes, section 6.
+       45.4 ps at ss, 1.32 V, 105 C, against 45 ps. Mended by the redesigned
+       cell and bias, the samplers drawn under the taps and a 240 uA bias
+       (design notes, sections 10.3 and 10.4). The ramp span of each corner
+       is set from the extracted edges (section 10.5).
+     - Own rows lsb_fine_slow_hot and lsb_ratio_slow_hot on ``dline``, and
+       lsb_fine of ``signoff/tdc_core.toml`` at ss_hot: 43.2 ps and a ratio
+       of 1.99 at ss, 1.08 V, 105 C on the extracted core.
    * - F1
      - Once the core is drawn, a circuit fault that patches only its
        schematic never reaches the extracted netlist that the rows
@@ -237,8 +237,12 @@ the item stands in ``signoff/pending``.
        0.65 of the supply, the differential slope at the crossing must be at
        least 12 mV/ps, every current source and the bias mirror must be in
        saturation at the crossing, and the fixed part of the fine delay must
-       be at most 25 % of the fine LSB. The redesigned cell is not signed
-       off yet.
+       be at most 25 % of the fine LSB. The redesigned cell (tail of four
+       load currents, 2 um pair, 3 um loads and diode units, 13/3 units)
+       meets the slope everywhere, 13.1 mV/ps at worst, but not the crossing
+       (0.56 to 0.82 of the supply) nor the fixed part (0.54 to 0.57), and
+       vbp is 0.23 V at ss, 1.08 V, 105 C. Twelve attempts and the ledger
+       are in the design notes, section 10; the unmet rows are listed.
      - Own rows on the crossing common mode and the slope of every tap in
        the ``dline`` bench, at every corner and at slow-hot. ``dline`` also
        prints the fixed part from its fit of the delay against 1/IREF at 18,
@@ -250,7 +254,12 @@ the item stands in ``signoff/pending``.
      - high
      - The samplers are drawn under their taps in one core, ``tdc_core``,
        and the route estimate ``tdc_taproute`` is deleted. Tap wiring is held
-       to 1.0 fF a side, with the coupling to the partner counted twice.
+       to 1.0 fF a side, with the coupling to the partner counted twice, as
+       an own row. The extraction gives 4.8 fF: most of it lies in the
+       contact strips of the 3 um loads beside their supply strips and in
+       the crossings that every tap makes, so the row is listed and the
+       slow-hot LSB is held by the bias current instead (design notes,
+       section 10.4).
      - Bench ``tapcap`` on the extracted core (own rows tap_wiring and
        tap_wiring_spread); lsb_fine of ``signoff/tdc_core.toml`` at tt,
        ss_cold, ff_hot and ss_hot.
@@ -307,8 +316,10 @@ the item stands in ``signoff/pending``.
      - Claim corrected. The sampler is resized against the redesigned
        slope, for about 10 mV input-referred, which the aperture share needs
        at 12 mV/ps and a 33 ps LSB.
-     - Own row mismatch_aperture at every corner. The model bench prints the
-       sampler's input-referred offset in mV beside the aperture sigma.
+     - Own row mismatch_aperture at every corner, missed: 0.041, 0.309 and
+       0.035 LSB in run ci-52cf343. The sampler deck prints the
+       input-referred offset in mV in its log (37 to 43 mV at tt and
+       ff_hot); the model bench does not print it as a figure yet.
    * - R20
      - A loop bench with no timescale of its own, compiled in the documented
        order, took the encoder's 1ps/1ps, so a DCO's half-periods rounded to
@@ -383,9 +394,12 @@ the item stands in ``signoff/pending``.
        to 10 %, out of range, and ss_cold already shows it (f = 26 %, ratio
        2.145).
      - high
-     - The count ratio is chosen from the measured fixed part, near 2.2
-       (for example 5 fine and 11 coarse units), which holds 1.85 to 2.15
-       for f of 10 to 25 %. The range-pin fault is redone on the new counts.
+     - The count ratio is chosen from the measured fixed part. The fixed
+       part of the redesigned cell stays at 0.54 to 0.57 of the fine LSB,
+       because its falling edge is set by the pair as much as by the bias,
+       so the count ratio is 13/3, not about 2.2, and the ratio is 1.99 to
+       2.02 at the four corners of the core. The range-pin fault is redone
+       on the 13 units.
      - The fixed part from the ``dline`` fit at 18, 20 and 22 uA in both
        ranges, printed beside lsb_ratio at every corner and at slow-hot;
        fault range_pin_inverted on spec:lsb_ratio.
@@ -399,7 +413,8 @@ the item stands in ``signoff/pending``.
        the model load the line, tree and samplers as the converter does, or
        the difference becomes a model parameter.
      - ``agree`` at tt on the new core (row model_edges), printing the worst
-       edge error and the offset error in ps and in LSB.
+       edge error and the offset error in ps and in LSB. The model's offset
+       at tt lies 6 ps from that of the 2 ps ramp at its 20 ps largest step.
    * - F8
      - Drawing the samplers under the taps saves 13 to 15 ps of LSB at
        ss_cold, but the 30 ps centre, a wider cell pair for headroom, wider
@@ -412,7 +427,10 @@ the item stands in ``signoff/pending``.
        core is drawn. The order of precedence is every locked row at every
        corner, then the model's DNL at 3 sigma, the centre and the own
        mismatch shares. A share out of reach at the chosen centre stays
-       listed with the ledger as its analysis.
+       listed with the ledger as its analysis. The ledger (design notes,
+       section 10.1) counted 1.0 fF of wiring; the drawn core has 4.8 fF,
+       so the sampler pair stays at its former size, the bias gives 240 uA,
+       and the fine LSB is 36.1 ps at tt, outside the 26 to 34 ps centre.
      - The ledger in the design notes; ``dline`` slope and LSB, the
        sampler's offset and input capacitance at ss_cold and slow-hot,
        ``tapcap``, and the ramp's power at tt.
@@ -440,5 +458,6 @@ the item stands in ``signoff/pending``.
        ramp (41 conversions) at ss_cold before the whole run, and the time
        plan is redone from it with 10 % margin, with more ramp segments if
        the longest runs do not finish together.
-     - CPU per conversion at ss_cold and per-check times of the first whole
-       run on ``tdc_core``, in the design notes (section 4).
+     - CPU per conversion at tt and ss_cold (12.7 and 11.8 s, short ramps
+       on the extracted core) and per-check times of the whole run
+       ci-52cf343, in the design notes (sections 4.3 and 10.4).

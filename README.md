@@ -96,51 +96,62 @@ input buffers and the STOP tree as transistor schematics with estimated wire
 loads, in ngspice with the encoder co-simulated in Icarus. The sign-off
 command labels such rows 'on the schematic', because not every block is
 extracted. Model figures come from the real-number model set from such
-transistor runs at the same corner. The figures below were taken before the
-samplers were drawn into the core, by the whole sign-off run ci-4c45941,
-which `.ci/run` made on a clean clone of revision 4c45941 (`make signoff`,
-signoff 1.6c). In that run the drawn and extracted block was the delay line
-with its bias, and the samplers were schematics behind an estimated tap
-route of 2 fF a side. Each figure comes from the bench named in the second
-column. The ramp is fine range at 250 MS/s unless the row says otherwise.
+transistor runs at the same corner. Every figure below was taken by the
+whole sign-off run ci-52cf343, which `.ci/run` made on a clean clone of
+revision 52cf343 (`make signoff`, signoff 1.6c), in the bench named in the
+second column. The ramp is fine range at 250 MS/s unless the row says
+otherwise, and ss_hot is ss, 1.08 V, 105 C.
 
-| Figure | Bench | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|---|
-| Missing codes and reversals | ramp | 0 | 0 | 0 | 0 | extracted |
-| Worst \|DNL\| | ramp | 0.5 LSB | 0.028 | 0.037 | 0.027 | extracted |
-| LSB from the code edges | ramp | | 40.9 ps | 42.4 ps | 37.0 ps | extracted |
-| Offset t0 | ramp | | -194 ps | -277 ps | -156 ps | extracted |
-| Supply power | ramp | 8 mW at tt | 4.42 mW | 3.23 mW | 5.58 mW | extracted |
-| Jump codes that differ from the ramp | ramp | 0 | 0 | 0 | 0 | extracted |
-| Missing codes and reversals, 500 MS/s (stretch) | ramp | 0 | 0 | no figure | 0 | extracted |
-| Jump codes that differ, 500 MS/s (stretch) | ramp | 0 | 0 | **8** | 0 | extracted |
-| Nonzero codes, STOP 1.7 to 0.9 ns early, coarse | ramp | 0 | 0 | 0 | not run | extracted |
-| Fine LSB, tap-to-tap | dline | 20 to 45 ps | 40.6 ps | 42.5 ps | 36.9 ps | extracted |
-| Coarse-to-fine ratio | dline | 1.8 to 2.2 | 2.02 | 2.15 | 2.00 | extracted |
-| Worst \|INL\| of the tap delays (stretch) | dline | 0.3 LSB | 0.012 | 0.038 | 0.007 | extracted |
-| Conversions to settle after a range step | dline | 10 | 2 | 2 | not run | extracted |
-| Fine-range DNL at 3 sigma, worst of 3 samples | model | 0.7 LSB | 0.285 | 0.608 | 0.271 | model |
-| Cell delay mismatch sigma (own) | model | 0.065 LSB | 0.043 | **0.116** | 0.032 | extracted |
-| STOP leaf skew sigma (own) | model | 0.04 LSB | 0.016 | 0.021 | 0.016 | schematic |
-| Sampler aperture sigma (own) | model | 0.025 LSB | **0.050** | **0.109** | **0.042** | schematic |
-| Model code edges against the transistors | agree | 0.25 LSB | 0.195 | not run | not run | model |
-| Failed checks of the encoder bench | encoder | 0 | 0 | | | RTL |
-| Unknown output bits after reset | encoder | 0 | 0 | | | RTL |
-| Routing violations, setup and hold slack | flow | 0, 0, 0 | 0, 0.529 ns, 0.203 ns (worst of slow and fast) | | | flow |
+| Figure | Bench | Limit | tt | ss_cold | ff_hot | ss_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Missing codes and reversals | ramp | 0 | 0 | 0 | 0 | | extracted |
+| Worst \|DNL\| | ramp | 0.5 LSB | 0.059 | 0.217 | 0.091 | | extracted |
+| LSB from the code edges | ramp | | 36.1 ps | 39.4 ps | 33.0 ps | | extracted |
+| Offset t0, fine | ramp | | -227 ps | -322 ps | -186 ps | | extracted |
+| Supply power | ramp | 8 mW at tt | 7.37 mW | 5.98 mW | 9.07 mW | | extracted |
+| Jump codes that differ from the ramp (own) | ramp | 0 | 0 | 0 | 0 | | extracted |
+| Missing codes and reversals, 500 MS/s (stretch) | ramp | 0 | **no figure** | **no figure** | 0 | | extracted |
+| Jump codes that differ, 500 MS/s (stretch) | ramp | 0 | **4** | **19** | 0 | | extracted |
+| Nonzero codes, STOP 1.7 to 0.9 ns early, coarse (own) | ramp | 0 | EARLYTT | EARLYSS | not run | | extracted |
+| Fine LSB, tap-to-tap | dline | 20 to 45 ps | 36.1 ps | 39.1 ps | 33.0 ps | 43.2 ps | extracted |
+| Coarse LSB, tap-to-tap | dline | | 72.9 ps | 78.0 ps | 66.5 ps | 85.9 ps | extracted |
+| Coarse-to-fine ratio | dline | 1.8 to 2.2 | 2.02 | 2.00 | 2.01 | 1.99 | extracted |
+| Worst \|INL\| of the tap delays (stretch) | dline | 0.3 LSB | 0.013 | 0.057 | 0.035 | 0.044 | extracted |
+| Tap crossing, fraction of the supply (own) | dline | 0.35 to 0.65 | **0.66 to 0.68** | **0.74 to 0.82** | **0.56 to 0.65** | **0.73 to 0.80** | extracted |
+| Smallest tap slope at the crossing (own) | dline | 12 mV/ps | 26.8 | 15.1 | 35.3 | 13.1 | extracted |
+| Fixed part of the fine delay (own) | dline | 0.25 | **0.54** | **0.54** | **0.56** | **0.57** | extracted |
+| Conversions to settle after a range step (own) | dline | 10 | 1 | 1 | | | extracted |
+| Tap wiring, largest tap side (own) | tapcap | 1.0 fF | **4.78 fF** | | | | extracted |
+| Fine-range DNL at 3 sigma, worst of 3 samples | model | 0.7 LSB | 0.243 | **1.420** | 0.296 | | model |
+| Nominal model DNL (own) | model | 0.2 LSB | 0.055 | | | | model |
+| Cell delay mismatch sigma (own) | model | 0.065 LSB | 0.020 | 0.044 | 0.016 | | extracted |
+| STOP leaf skew sigma (own) | model | 0.04 LSB | 0.029 | 0.035 | 0.028 | | schematic |
+| Sampler aperture sigma (own) | model | 0.025 LSB | **0.041** | **0.309** | **0.035** | | extracted |
+| Model code edges against the transistors | agree | 0.25 LSB | AGREE | | | | model |
+| Failed checks of the encoder bench | encoder | 0 | 0 | | | | RTL |
+| Unknown output bits after reset | encoder | 0 | 0 | | | | RTL |
+| Routing violations, setup and hold slack | flow | 0, 0, 0 | 0, 0.529 ns, 0.203 ns (worst of slow and fast) | | | | flow |
 
-At ss and 105 C the extracted line gives a fine LSB of 47.8 ps at 1.08 V
-and 45.3 ps at 1.32 V, above the 45 ps limit (own row lsb_fine_slow_hot).
-That row and the figures in bold are unmet and listed in `signoff/pending`
-with their cause: the delay cell's headroom and tap slope at the slow
-corner, which a resized cell and a redrawn core must mend. The drawn core's
-own run (`signoff/tdc_delayline.toml`) passes DRC, LVS, the tap wiring and
-rule rows and lsb_fine on the extraction at all three corners with SIGNOFF
-PASS. At ss_cold and 500 MS/s 8 of the 20 jumps are captured before the
-samplers have decided, so those two stretch rows are unmet. The four planted
-faults (range pin, dropped dummy, slipped tree driver, shifted majority
-window) are each caught by `signoff run`. The whole `.ci/run` took
-106.5 minutes on eight cores, above the 60 minute target; the design
-notes, section 4, give the cost of each part.
+The ss_hot column comes from the core's own configuration
+(`signoff/tdc_core.toml`); the slow-hot own rows of `signoff/tdc.toml`
+give the same fine LSB and ratio at 1.08 V and SLOWHOT132 at 1.32 V. Figures in bold
+are unmet and listed in `signoff/pending` with their cause and attempts.
+The redesigned cell meets the locked fine LSB and ratio at all four
+corners, 43.2 ps at ss_hot, but its taps still cross at 0.56 to 0.82 of the
+supply, and the drawn tap wiring is 4.8 fF a side against 1.0 fF, so the
+bias gives 240 uA and the fine LSB at tt is 36.1 ps, above the design centre
+of 30 +- 4 ps. The specification's row dnl_3sigma_model is missed at
+ss_cold (1.17 to 1.42 LSB against 0.7): at the high tap crossing of the slow
+corner some samplers decide slowly and move their flip by up to 30 ps in a
+mismatch sample (design notes, section 10.6). That row was met by the former
+line, so `signoff run signoff/tdc.toml` ends with SIGNOFF FAIL on this
+revision. The core's own run ends with SIGNOFF OPEN, with DRC, LVS and the
+locked fine LSB met and only the own tap-wiring row listed. At 500 MS/s
+the jumps read stale codes at tt and ss_cold, where the STOP path and the
+sampler decision end after the capture edge at T/2 = 1 ns. The four planted
+faults (range pin on 13 units, dropped dummy, slipped tree driver on the
+nominal model row, shifted majority window) are run by `signoff run`.
+The design notes, section 4.3, give the cost of each part of the run.
 
 ## 3. Use
 
