@@ -186,7 +186,7 @@ Worst \|DNL\|, 2 ps ramp                    0.5 LSB       0.059     0.217     0.
 Worst \|INL\| of the code edges                           0.036     0.217     0.091     extracted
 LSB from the code edges                                   36.1 ps   39.4 ps   33.0 ps   extracted
 Offset t0, fine                                           -227 ps   -322 ps   -186 ps   extracted
-Nonzero codes, STOP 1.7 to 0.9 ns early     0 (own)       EARLYTT   EARLYSS   not run   extracted
+Nonzero codes, STOP 1.7 to 0.9 ns early     0 (own)       0         0         not run   extracted
 Model code edges against the ramp           0.25 LSB      AGREE     not run   not run   model
 ==========================================  ============  ========  ========  ========  =========
 

@@ -112,7 +112,7 @@ otherwise, and ss_hot is ss, 1.08 V, 105 C.
 | Jump codes that differ from the ramp (own) | ramp | 0 | 0 | 0 | 0 | | extracted |
 | Missing codes and reversals, 500 MS/s (stretch) | ramp | 0 | **no figure** | **no figure** | 0 | | extracted |
 | Jump codes that differ, 500 MS/s (stretch) | ramp | 0 | **4** | **19** | 0 | | extracted |
-| Nonzero codes, STOP 1.7 to 0.9 ns early, coarse (own) | ramp | 0 | EARLYTT | EARLYSS | not run | | extracted |
+| Nonzero codes, STOP 1.7 to 0.9 ns early, coarse (own) | ramp | 0 | 0 | 0 | not run | | extracted |
 | Fine LSB, tap-to-tap | dline | 20 to 45 ps | 36.1 ps | 39.1 ps | 33.0 ps | 43.2 ps | extracted |
 | Coarse LSB, tap-to-tap | dline | | 72.9 ps | 78.0 ps | 66.5 ps | 85.9 ps | extracted |
 | Coarse-to-fine ratio | dline | 1.8 to 2.2 | 2.02 | 2.00 | 2.01 | 1.99 | extracted |
