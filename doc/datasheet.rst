@@ -187,7 +187,7 @@ Worst \|INL\| of the code edges                           0.036     0.217     0.
 LSB from the code edges                                   36.1 ps   39.4 ps   33.0 ps   extracted
 Offset t0, fine                                           -227 ps   -322 ps   -186 ps   extracted
 Nonzero codes, STOP 1.7 to 0.9 ns early     0 (own)       0         0         not run   extracted
-Model code edges against the ramp           0.25 LSB      AGREE     not run   not run   model
+Model code edges against the ramp           0.25 LSB      **0.267** not run   not run   model
 ==========================================  ============  ========  ========  ========  =========
 
 The ramp runs in 2 ps steps with a 20 ps largest time step, which keeps the
@@ -222,8 +222,10 @@ vbp, fine range                                           0.37 V    0.22 V    0.
 Conversions to settle after a range step    10 (own)      1         1         1         1         extracted
 ==========================================  ============  ========  ========  ========  ========  =========
 
-The INL of the tap delays is a stretch row of the specification, held in
-the fine range. The crossing and the fixed part miss their own rows at
+At ss, 1.32 V, 105 C the core gives a fine LSB of 39.8 ps, a ratio of 1.98,
+a crossing of up to 0.67 of the supply and a slope of at least 27.1 mV/ps
+(own slow-hot rows of ``signoff/tdc.toml``). The INL of the tap delays is a
+stretch row of the specification, held in the fine range. The crossing and the fixed part miss their own rows at
 every corner (section 10 of the design notes), the slope meets its row.
 The specification's nominal LSB is about 30 ps fine and about 60 ps
 coarse; the measured centre at tt is 36.1 ps and 72.9 ps, above the design

@@ -1669,3 +1669,20 @@ a high input common mode, for example with PMOS inputs, and a sampler deck
 that keeps a latch undecided at the capture edge apart from its threshold.
 None of these was done in this revision, so the specification's row
 dnl_3sigma_model is missed at ss_cold.
+
+10.7 Model edges at the shorter LSB
+-----------------------------------
+
+Failure. The agree bench of run ci-52cf343 gave a worst code edge 9.7 ps
+from the whole-converter ramp at tt (0.267 LSB at the 36.1 ps LSB, against
+the specification's 0.25 LSB) and an offset error of -6.3 ps. The former
+line met the row at 0.195 LSB (7.9 ps at 40.6 ps), so the row is lost by
+the shorter LSB, as the review of the plan foresaw, and not by a larger
+edge error.
+
+Cause. The block decks that set the model now load the line with the
+drawn samplers, but the sampler deck clocks each sampler near its own flip
+while the others fire at other times, and the offset error is about two
+thirds of the worst edge. Not mended in this revision: the difference was
+not made a model parameter and the decks were not run with the samplers
+clocked by the tree, which the 6 ps budget needs.

@@ -127,14 +127,14 @@ otherwise, and ss_hot is ss, 1.08 V, 105 C.
 | Cell delay mismatch sigma (own) | model | 0.065 LSB | 0.020 | 0.044 | 0.016 | | extracted |
 | STOP leaf skew sigma (own) | model | 0.04 LSB | 0.029 | 0.035 | 0.028 | | schematic |
 | Sampler aperture sigma (own) | model | 0.025 LSB | **0.041** | **0.309** | **0.035** | | extracted |
-| Model code edges against the transistors | agree | 0.25 LSB | AGREE | | | | model |
+| Model code edges against the transistors | agree | 0.25 LSB | **0.267** (9.7 ps) | | | | model |
 | Failed checks of the encoder bench | encoder | 0 | 0 | | | | RTL |
 | Unknown output bits after reset | encoder | 0 | 0 | | | | RTL |
 | Routing violations, setup and hold slack | flow | 0, 0, 0 | 0, 0.529 ns, 0.203 ns (worst of slow and fast) | | | | flow |
 
 The ss_hot column comes from the core's own configuration
 (`signoff/tdc_core.toml`); the slow-hot own rows of `signoff/tdc.toml`
-give the same fine LSB and ratio at 1.08 V and SLOWHOT132 at 1.32 V. Figures in bold
+give the same fine LSB and ratio at 1.08 V, and 39.8 ps and 1.98 at 1.32 V. Figures in bold
 are unmet and listed in `signoff/pending` with their cause and attempts.
 The redesigned cell meets the locked fine LSB and ratio at all four
 corners, 43.2 ps at ss_hot, but its taps still cross at 0.56 to 0.82 of the
@@ -143,9 +143,10 @@ bias gives 240 uA and the fine LSB at tt is 36.1 ps, above the design centre
 of 30 +- 4 ps. The specification's row dnl_3sigma_model is missed at
 ss_cold (1.17 to 1.42 LSB against 0.7): at the high tap crossing of the slow
 corner some samplers decide slowly and move their flip by up to 30 ps in a
-mismatch sample (design notes, section 10.6). That row was met by the former
-line, so `signoff run signoff/tdc.toml` ends with SIGNOFF FAIL on this
-revision. The core's own run ends with SIGNOFF OPEN, with DRC, LVS and the
+mismatch sample (design notes, section 10.6). The model's worst code edge also lies 9.7 ps (0.267 LSB) from the
+transistors at tt against 0.25 LSB (row model_edges), with an offset error
+of -6.3 ps. Both rows were met by the former line, so `signoff run
+signoff/tdc.toml` ends with SIGNOFF FAIL on this revision. The core's own run ends with SIGNOFF OPEN, with DRC, LVS and the
 locked fine LSB met and only the own tap-wiring row listed. At 500 MS/s
 the jumps read stale codes at tt and ss_cold, where the STOP path and the
 sampler decision end after the capture edge at T/2 = 1 ns. The four planted
