@@ -507,17 +507,21 @@ tdc: all six ramps, 250 and 500 MS/s             started together, ended at 44.6
  encoder / flow                                  2 / 102 s
  agree (block runs and 8-segment ramp)           ended after 80 min
  ramp early STOP, tt / ss_cold                   ended at 93 and 94 min
- dline ss, 105 C, 1.08 V                         602 s, from 85 min
+ dline ss, 105 C, 1.08 / 1.32 V                  710 / 259 s, from 85 and 97 min
+ model, nominal at tt (dnl_nominal_model)        202 s, from 98 min
+tdc: spec check                                  6468 s
+tdc: faults                                      still running when these notes
+                                                 were written, after 108 min
 ===============================================  ======================================
 
 The ramps ran at 12.9 to 14.6 s of CPU a conversion (tt 14.6, ss_cold
 13.8, ff_hot 14.4 at 250 MS/s; 12.0 to 12.9 at 500 MS/s) with 24 ngspice
 processes on eight cores, against 12.7 and 11.8 s in the short ramps on a
 quieter machine (section 10.4) and 9.9 to 11.2 s with the former line. The
-spans of section 10.5 give 348, 385 and 319 conversions. The run passed
-95 minutes in its spec check before the slow-hot and early-STOP runs and
-the faults were done, above the 80 minute aim and close to the 120 minute
-limit of CI. Most of the CPU lies in the six ramps, whose conversions
+spans of section 10.5 give 348, 385 and 319 conversions. The spec check
+alone took 108 minutes on the shared machine, far above the 80 minute aim,
+and with the faults the whole run would pass the 120 minute limit of CI
+even without the scratch runs beside it. Most of the CPU lies in the six ramps, whose conversions
 cost about 30 % more than with the former line, and the dline deck doubled
 its length with the reference sweep that the fixed-part row needs at every
 corner. Levers that keep every row and corner, not tried in this revision,
