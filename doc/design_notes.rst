@@ -521,7 +521,7 @@ quieter machine (section 10.4) and 9.9 to 11.2 s with the former line. The
 spans of section 10.5 give 348, 385 and 319 conversions. The spec check
 alone took 108 minutes on the shared machine, far above the 80 minute aim,
 and with the faults the whole run comes close to the 120 minute limit of
-even without the scratch runs beside it. Most of the CPU lies in the six ramps, whose conversions
+CI, so the time plan must be redone before the next whole run. Most of the CPU lies in the six ramps, whose conversions
 cost about 30 % more than with the former line, and the dline deck doubled
 its length with the reference sweep that the fixed-part row needs at every
 corner. Levers that keep every row and corner, not tried in this revision,
