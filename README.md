@@ -149,9 +149,11 @@ of -6.3 ps. Both rows were met by the former line, so `signoff run
 signoff/tdc.toml` ends with SIGNOFF FAIL on this revision. The core's own run ends with SIGNOFF OPEN, with DRC, LVS and the
 locked fine LSB met and only the own tap-wiring row listed. At 500 MS/s
 the jumps read stale codes at tt and ss_cold, where the STOP path and the
-sampler decision end after the capture edge at T/2 = 1 ns. The four planted
-faults (range pin on 13 units, dropped dummy, slipped tree driver on the
-nominal model row, shifted majority window) are run by `signoff run`.
+sampler decision end after the capture edge at T/2 = 1 ns. Of the four planted
+faults, the dropped dummy fails LVS of the core, the slipped tree driver
+takes the nominal model's DNL to 1.97 LSB and the shifted majority window
+gives 32 encoder bench failures; the range pin on 13 units was still
+running when these figures were written.
 The design notes, section 4.3, give the cost of each part of the run.
 
 ## 3. Use
