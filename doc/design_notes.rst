@@ -510,8 +510,8 @@ tdc: all six ramps, 250 and 500 MS/s             started together, ended at 44.6
  dline ss, 105 C, 1.08 / 1.32 V                  710 / 259 s, from 85 and 97 min
  model, nominal at tt (dnl_nominal_model)        202 s, from 98 min
 tdc: spec check                                  6468 s
-tdc: faults                                      still running when these notes
-                                                 were written, after 108 min
+tdc: faults (range pin, driver slip, majority)  957 s
+whole ``.ci/run``                                124 min
 ===============================================  ======================================
 
 The ramps ran at 12.9 to 14.6 s of CPU a conversion (tt 14.6, ss_cold
@@ -520,8 +520,8 @@ processes on eight cores, against 12.7 and 11.8 s in the short ramps on a
 quieter machine (section 10.4) and 9.9 to 11.2 s with the former line. The
 spans of section 10.5 give 348, 385 and 319 conversions. The spec check
 alone took 108 minutes on the shared machine, far above the 80 minute aim,
-and with the faults the whole run comes close to the 120 minute limit of
-CI, so the time plan must be redone before the next whole run. Most of the CPU lies in the six ramps, whose conversions
+and with the faults the whole run took 124 minutes, past the 120 minute
+limit of CI, so the time plan must be redone before the next whole run. Most of the CPU lies in the six ramps, whose conversions
 cost about 30 % more than with the former line, and the dline deck doubled
 its length with the reference sweep that the fixed-part row needs at every
 corner. Levers that keep every row and corner, not tried in this revision,

@@ -152,8 +152,9 @@ the jumps read stale codes at tt and ss_cold, where the STOP path and the
 sampler decision end after the capture edge at T/2 = 1 ns. Of the four planted
 faults, the dropped dummy fails LVS of the core, the slipped tree driver
 takes the nominal model's DNL to 1.97 LSB and the shifted majority window
-gives 32 encoder bench failures; the range pin on 13 units was still
-running when these figures were written.
+gives 32 encoder bench failures; the range pin on 13 units takes
+the ratio to 1.13. The whole `.ci/run` took 124 minutes on a shared
+machine, over the 120 minute limit of CI (design notes, section 4.3).
 The design notes, section 4.3, give the cost of each part of the run.
 
 ## 3. Use
