@@ -4,8 +4,8 @@
 * vbp comes from a PMOS diode of thirteen 3 um units. The fine range (rng = 0)
 * uses three of them, the coarse range (rng = 1) all thirteen. The count ratio
 * is 13/3 rather than about 2, because the falling edge is set by the pair as
-* much as by the bias, and the delay follows about the square root of the
-* current. vbn follows vbp through two PMOS units into an NMOS diode.
+* much as by the bias, and the delay follows about the inverse square root of
+* the current. vbn follows vbp through two PMOS units into an NMOS diode.
 
 .subckt tdc_bias iref rng vbn vbp vdd vss
 
