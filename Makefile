@@ -10,12 +10,12 @@ CONFIG  := signoff/tdc.toml
 
 all: rtl
 
-# encoder, compiled for co-simulation in ngspice
-rtl: build/rtl/tdc_encoder_cosim.vvp
+# encoder, compiled for the replay of the whole-converter runs
+rtl: build/rtl/tb_encoder_replay.vvp
 
-build/rtl/tdc_encoder_cosim.vvp: rtl/tdc_encoder.sv rtl/tdc_encoder_cosim.sv
+build/rtl/tb_encoder_replay.vvp: rtl/tdc_encoder.sv benches/tb_encoder_replay.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -s tdc_encoder_cosim -o $@ $^
+	iverilog -g2012 -Wall -s tb_encoder_replay -o $@ $^
 
 # drawn core: the GDS for sign-off and the picture in doc/
 KLAYOUT     ?= klayout

@@ -5,8 +5,9 @@
 * STOP runs at one period plus the step, so conversion n sees dt = dtlo + n*step.
 * After the ramp, STOP is taken from five fixed-dt trains in turn, so the codes
 * jump both ways by up to full scale. The bench command runs this deck in
-* segments, measures dt of every conversion from the source waveforms and reads
-* the code at the encoder's fixed latency.
+* segments, measures dt of every conversion from the source waveforms, replays
+* the sampler outputs, clk and rstn into the encoder RTL and reads the code at
+* the encoder's fixed latency.
 
 .param fs_mhz=250
 .param rngv=0
@@ -80,21 +81,11 @@ XDUT   sap san sop son iref rng
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + vdd 0 tdc_analog
 
-* encoder clock and reset
+* encoder clock and reset, saved for the replay
 VCLK   clks   0     pulse(0 {vdd} {tfirst} 50p 50p {tper/2-50p} {tper})
 RCLK   clks   clk   200
 VRST   rsts   0     pwl(0 0 {tfirst-tper/2} 0 {tfirst-tper/2+50p} {vdd})
 RRST   rsts   rstn  200
-
-* encoder, co-simulated in Icarus
-.model encoder_adc   adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model encoder_dac   dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
-.model encoder_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tdc_encoder_cosim.vvp"] delay=10p
-AENCI  [rstn clk t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0]
-+ [rstn_d clk_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] encoder_adc
-AENC   [rstn_d clk_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
-+ [code3_d code2_d code1_d code0_d] encoder_cosim
-AENCO  [code3_d code2_d code1_d code0_d] [code3 code2 code1 code0] encoder_dac
 
 * ramp parameters for the post, and supply power over the ramp
 .meas tran ramp_period      param='tper'
@@ -107,8 +98,8 @@ AENCO  [code3_d code2_d code1_d code0_d] [code3 code2 code1 code0] encoder_dac
 
 .control
 set filetype=binary
-save v(sas) v(sos) v(code0) v(code1) v(code2) v(code3) i(vdd)
+save v(sas) v(sos) v(clk) v(rstn) i(vdd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 tran $&tmax $&tstop
-write ramp.raw v(sas) v(sos) v(code0) v(code1) v(code2) v(code3)
+write ramp.raw v(sas) v(sos) v(clk) v(rstn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 quit
 .endc

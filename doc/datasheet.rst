@@ -131,8 +131,8 @@ plots of sections 4.7 and 5.
 3.5 Using the model in a loop bench
 -----------------------------------
 
-The real-number model (section 9), the encoder and its co-simulation
-wrapper share the timescale 1ps/1fs. A loop bench compiles them in the
+The real-number model (section 9) and the encoder share the timescale
+1ps/1fs. A loop bench compiles them in the
 order ``model/tdc_model.sv rtl/tdc_encoder.sv``, followed by its own files,
 so a bench without a timescale of its own takes 1ps/1fs. A coarser
 timescale rounds the half-periods of a DCO in the bench and can keep the

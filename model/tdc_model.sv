@@ -11,7 +11,9 @@
 //   P       STOP insertion, STOP pin crossing to the tree input crossing
 //   L[k]    tree input crossing to the rising clock at sampler k
 //   a[k]    aperture time of sampler k, its clock crossing less the tap
-//           crossing at which the decision is even
+//           crossing at which the decision is even, the tap crossing taken
+//           as the line run gives it (every sampler in precharge); it holds
+//           the delay that the samplers, all fired at once, add to the tap
 //
 // With D[r][k] = d[r][0] + ... + d[r][k], a START pin edge at ts reaches tap k
 // at ts + S + D[r][k], and the clock of sampler k arrives at tp + P + L[k]
@@ -35,8 +37,7 @@
 // the simulator runs in. An instance that leaves PARAMS at its default takes
 // the file of the plusarg +tdc_params=FILE where one is given, so one
 // plusarg sets every such instance; an instance given any other PARAMS keeps
-// its own file. Model, encoder and their co-simulation wrapper share one
-// timescale, 1ps/1fs.
+// its own file. Model and encoder share one timescale, 1ps/1fs.
 
 module tdc_model #(
     parameter string PARAMS = "model/params/tt.params"

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import rawfile, transfer, waveform
+from . import rawfile, replay, transfer, waveform
 
 # conversion n, started on CLK rising edge n, is read half a period after edge n + 2
 LATENCY = 2
@@ -31,8 +31,9 @@ def log_values(text):
     return values
 
 
-def conversions(raw, period, first, vdd):
-    """dt and code of every conversion whose code is inside the run."""
+def conversions(raw, period, first, vdd, folder):
+    """dt and code of every conversion whose code is inside the run, the
+    codes from the encoder RTL replayed on the run's sampler outputs."""
     time = raw["time"]
     start = waveform.rising_edges(time, raw["v(sas)"], vdd / 2)
     stop = waveform.rising_edges(time, raw["v(sos)"], vdd / 2)
@@ -43,8 +44,11 @@ def conversions(raw, period, first, vdd):
     start = start[read <= time[-1]]
     read = read[read <= time[-1]]
     dt = waveform.pair_edges(start, stop, period)
-    bits = [raw[f"v(code{k})"] for k in range(4)]
-    return dt, waveform.codes(time, bits, read, vdd)
+    try:
+        changes, codes = replay.run(raw, vdd, folder)
+        return dt, replay.codes_at(changes, codes, read)
+    except replay.ReplayError as error:
+        raise RampError(f"{folder}: {error}") from None
 
 
 def capture_window(period):
@@ -124,7 +128,7 @@ def segment(folder, warm=0):
     except KeyError as error:
         raise RampError(f"{folder}/run.log has no {error.args[0]}") from None
     count, jumps = int(round(count)), int(round(jumps))
-    dt, codes = conversions(rawfile.vectors(folder / "ramp.raw"), period, first, vdd)
+    dt, codes = conversions(rawfile.vectors(folder / "ramp.raw"), period, first, vdd, folder)
     if dt.size < count + 1 + jumps:
         raise RampError(f"{folder}: {dt.size} readable conversions, not {count + 1 + jumps}")
     if np.any(np.isnan(dt[:count])):

@@ -5,8 +5,9 @@ kemlin-tdc is a 4-bit flash time-to-digital converter, hard IP on IHP SG13G2
 at 250 MS/s. The fine range serves locked tracking and the coarse range
 serves acquisition, and the specification's nominal LSB is about 30 ps fine
 and about 60 ps coarse. Every circuit is a hand-written SPICE subcircuit, and
-the encoder is synthesisable SystemVerilog that runs inside the transistor
-simulations through ngspice's co-simulation with Icarus. The core, the delay
+the encoder is synthesisable SystemVerilog. In the whole-converter
+simulations the sampler outputs and the encoder clock are replayed into the
+encoder in Icarus, since the encoder drives nothing back into the analog part. The core, the delay
 line with its bias and a sampler under each tap, is drawn from the kit's
 PCells by KLayout scripts, and every simulation of the converter uses its
 extracted netlist.
