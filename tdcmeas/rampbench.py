@@ -58,6 +58,12 @@ SPANS = {
 }
 
 
+# Above 250 MS/s the rows count code errors and jump errors alone, which a
+# 4 ps step resolves at an LSB of 33 ps or more; the DNL rows keep the
+# deck's 2 ps at 250 MS/s.
+FAST_STEP = "4p"
+
+
 def settings(text, corner=None):
     """Deck defaults with the corner's span and the sign-off tool's
     conditions laid over them."""
@@ -70,6 +76,8 @@ def settings(text, corner=None):
     corner = corner or os.environ.get("SIGNOFF_CORNER")
     if corner in SPANS and not {"dtlo", "dthi"} & set(given):
         values["dtlo"], values["dthi"] = SPANS[corner]
+    if number(given.get("fs_mhz", values["fs_mhz"])) > 250 and "step" not in given:
+        given["step"] = FAST_STEP
     return values | given, given
 
 
@@ -88,9 +96,8 @@ def plan(dtlo, step, count, jumps, segments=SEGMENTS):
     return parts
 
 
-def deck(root, body, header, netlist, overrides, vvp):
+def deck(root, body, header, netlist, overrides):
     lines = [f"* ramp segment", f".include {header}", f".include {netlist}", f".include {root}/cells/tdc_analog.spice"]
-    body = body.replace("$ROOT/build/rtl/tdc_encoder_cosim.vvp", vvp)
     lines += body.split("\n")[1:]
     lines += [f".param {name}={value}" for name, value in overrides.items()]
     # ngspice can lose one of the last parameters after a redefinition, so
@@ -123,13 +130,10 @@ def simulate(path, work, extra=None, segments=SEGMENTS):
     for index, (first, size, jump) in enumerate(plan(dtlo, step, count, jumps, segments)):
         folder = work / f"segment{index}"
         folder.mkdir(parents=True, exist_ok=True)
-        link = folder / "encoder.vvp"
-        link.unlink(missing_ok=True)
-        link.symlink_to(root / "build/rtl/tdc_encoder_cosim.vvp")
         overrides = dict(given)
         overrides |= {"dtlo": f"{dtlo + (first - WARM) * step:.6e}", "dthi": f"{dtlo + (first + size - 1) * step:.6e}",
                       "nramp": str(size + WARM), "njump": str(jump)}
-        (folder / "run.sp").write_text(deck(root, text, header, netlist, overrides, "encoder.vvp"))
+        (folder / "run.sp").write_text(deck(root, text, header, netlist, overrides))
         log = open(folder / "run.log", "w")
         processes.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
 

@@ -114,3 +114,26 @@ def test_unknown_corner_keeps_the_deck_span(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
     values, _ = rampbench.settings(DECK.read_text())
     assert (values["dtlo"], values["dthi"]) == ("-396p", "408p")
+
+
+def test_fast_rate_takes_the_coarser_step(monkeypatch):
+    clear_signoff(monkeypatch)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_FS_MHZ", "500")
+    values, given = rampbench.settings(DECK.read_text())
+    assert given["step"] == rampbench.FAST_STEP == values["step"]
+
+
+def test_nominal_rate_keeps_the_deck_step(monkeypatch):
+    clear_signoff(monkeypatch)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    values, given = rampbench.settings(DECK.read_text())
+    assert values["step"] == "2p" and "step" not in given
+
+
+def test_step_given_by_the_run_stands_at_the_fast_rate(monkeypatch):
+    clear_signoff(monkeypatch)
+    monkeypatch.setenv("SIGNOFF_FS_MHZ", "500")
+    monkeypatch.setenv("SIGNOFF_STEP", "1p")
+    values, given = rampbench.settings(DECK.read_text())
+    assert values["step"] == given["step"] == "1p"
