@@ -1,23 +1,21 @@
-* dline: tap delays of the drawn core, both ranges and a range step
+* dline: tap delays of the drawn core in both ranges
 * ----------------------------------------------------------------------------
-* dline.sp    tap delays in both ranges, and the range-step settling
+* dline.sp    tap delays in both ranges
 * ----------------------------------------------------------------------------
 * Fine and coarse are two separate transients, each from its own operating
 * point, so a slow bias settle can never leak into the ratio. Four short
-* transients at IREF of 18 and 22 uA give the fixed part of the delay, and two
-* more step rng between conversions, once each way, for the settling.
+* transients at IREF of 18 and 22 uA give the fixed part of the delay. The
+* range-step settling has a deck of its own (settle.sp).
 
 .param iref=20u
 .param rngv=0
-.param rngw=0
 .param tper=4n
-.param tstep={0.5n+3.75*tper}
 
 * supply and reference
 VDD    vsrc   0     {vdd}
 RVDD   vsrc   vdd   0.5
 IREF   vdd    iref  {iref}
-VRNG   rngs   0     pwl(0 {rngv*vdd} {tstep} {rngv*vdd} {tstep+50p} {rngw*vdd})
+VRNG   rngs   0     {rngv*vdd}
 RRNG   rngs   rng   200
 
 * START through the input buffer, 200 ohm and 50 ps edges
@@ -34,9 +32,6 @@ XDUT   dp dn rng iref
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
 + vdd 0 tdc_core
-
-.meas tran step_period param='tper'
-.meas tran step_time   param='tstep'
 
 .save v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15)
 + v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15)
@@ -68,7 +63,6 @@ write fine.raw v(vsrc) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v
 
 * coarse range, a new operating point
 alterparam rngv=1
-alterparam rngw=1
 reset
 tran 2p 3.2n
 meas tran tc0  when v(tp0)=v(tn0)   cross=1
@@ -93,12 +87,10 @@ write coarse.raw v(vsrc) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7)
 * reference current 18 and 22 uA, both ranges
 alterparam iref=18u
 alterparam rngv=0
-alterparam rngw=0
 reset
 tran 2p 3.2n
 write fine18.raw v(vsrc) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15)
 alterparam rngv=1
-alterparam rngw=1
 reset
 tran 2p 3.2n
 write coarse18.raw v(vsrc) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15)
@@ -107,22 +99,9 @@ reset
 tran 2p 3.2n
 write coarse22.raw v(vsrc) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15)
 alterparam rngv=0
-alterparam rngw=0
 reset
 tran 2p 3.2n
 write fine22.raw v(vsrc) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15)
 
-* range steps between conversions, fine to coarse, then coarse to fine
-alterparam iref=20u
-alterparam rngv=0
-alterparam rngw=1
-reset
-tran 5p 64n 0 20p
-write rngup.raw v(tp0) v(tn0) v(tp15) v(tn15)
-alterparam rngv=1
-alterparam rngw=0
-reset
-tran 5p 64n 0 20p
-write rngdown.raw v(tp0) v(tn0) v(tp15) v(tn15)
 quit
 .endc
