@@ -227,6 +227,7 @@ let late_seen = vector(16)
 let early_tap = vector(16)
 let late_tap = vector(16)
 let slope = vector(16)
+let driver = vector(16)
 let aperture_mm = vector(16)
 let resolved = vector(16) * 0
 let undecided = 0
@@ -280,6 +281,7 @@ while pass < 2
     let trend[n] = tap[n] + shift[n]
     let launch[n] = probe * 1e-12
     let offset[n] = {$run}.pin$k - {$run}.tap$k
+    let driver[n] = {$run}.pin$k - probe * 1e-12
     let slope[n] = {$run}.slope$k
     let early[n] = common_early
     let late[n] = common_late
@@ -451,6 +453,42 @@ end
 let undecided_runs = undecided
 let inconsistent_decisions = inconsistent
 print undecided_runs inconsistent_decisions
+
+* ---- taps under the common clock ---------------------------------------------
+* In the converter every sampler fires at once, from the STOP tree, about
+* 64 ps before the tap that sets the code crosses, so the samplers on that
+* tap and the one before it are fired while it crosses, and their inputs
+* load it. The bisection above fires each sampler at its own flip, and the
+* probe run fires none, so neither gives that crossing. After the nominal
+* pass, one run for each tap fires all 16 clocks at the instant that the
+* tap's sampler flips (probe crossing plus its nominal aperture) and stops
+* 100 ps after the tap's probe crossing; the tap's crossing in that run less
+* its probe crossing is printed as fired<k>_nom_ps. Added to the nominal
+* aperture it gives the model's aperture against the line run's taps.
+* Scratch run at tt on the drawn core: 1.3 ps at tap 0, 2.6 ps at tap 1 and
+* 3.1 to 3.3 ps from tap 2 on.
+let n = 0
+while n < 16
+  set k = $&n
+  let aim = tap[n] + (early[n] + late[n]) / 2
+  let j = 0
+  while j < 16
+    set m = $&j
+    let picoseconds = (aim - driver[j]) * 1e12
+    alterparam delay$m = $&picoseconds
+    let j = j + 1
+  end
+  let until = tap[n] + 100e-12
+  reset
+  tran 2p $&until
+  set run = $curplot
+  meas tran fired$k when v(tp$k)=v(tn$k) cross=1 >> bisection.log
+  setplot $store
+  let fired{$k}_nom_ps = ({$run}.fired$k - tap[n]) * 1e12
+  print fired{$k}_nom_ps
+  destroy $run
+  let n = n + 1
+end
 
 * ---- input-referred offset ---------------------------------------------------
 * The sigma is left out unless every sampler was resolved in both passes.

@@ -20,6 +20,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -42,7 +43,7 @@ MODEL_STEP_PS = 0.2
 RAMP_DECK = "benches/ramp.sp"
 AGREE_RAMP = {"step": "4p", "tmax": "2p", "njump": "0"}
 # The agree ramp costs about 20 s of CPU a conversion, so it runs in eight
-# segments and starts first in the sign-off run.
+# segments, beside the block decks.
 AGREE_SEGMENTS = 8
 ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*measure.*failed.*)$")
 FIGURE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)$")
@@ -152,7 +153,12 @@ def parameters(found, tag):
     bracket = series(found["sampler"], "bracket", tag, suffix="_ps")
     if np.any(np.abs(bracket) > mismatch.BRACKET_MAX_PS):
         raise BenchError(f"a sampler aperture of the {tag} pass is not resolved")
+    # The model's aperture is taken against the line run's tap crossings, so
+    # the nominal pass adds the delay that the fired samplers give their tap
+    # when every clock comes at once (the sampler deck's common-clock runs).
     result["aperture"] = series(found["sampler"], "aperture", tag, suffix="_ps")
+    if tag == "nom":
+        result["aperture"] = result["aperture"] + series(found["sampler"], "fired", tag, suffix="_ps")
     for name, value in result.items():
         if not np.all(np.isfinite(value)):
             raise BenchError(f"model parameter {name} is not a number")
@@ -295,6 +301,14 @@ def spread(values):
     return float(np.max(values) - np.min(values))
 
 
+def print_fired(found):
+    """Range of the delay that the samplers, fired at once, add to their
+    taps, as the nominal pass of the sampler deck gives it."""
+    fired = series(found["sampler"], "fired", "nom", suffix="_ps")
+    print(f"fired_min_ps = {float(np.min(fired)):.3f}")
+    print(f"fired_max_ps = {float(np.max(fired)):.3f}")
+
+
 def ramp_span():
     """dtlo and dthi of the ramp deck, with the sign-off conditions laid over them."""
     values, _ = rampbench.settings(Path(RAMP_DECK).read_text())
@@ -312,6 +326,7 @@ def nominal(work):
     print(f"stop_insertion_ps = {times['stop_insertion']:.3f}")
     print(f"leaf_spread_ps = {spread(times['leaf']):.3f}")
     print(f"aperture_spread_ps = {spread(times['aperture']):.3f}")
+    print_fired(found)
 
     result = model_ramp(work, *ramp_span())
     code, value = worst(result.dnl)
@@ -350,16 +365,21 @@ def edge_errors(model_edges, ramp_edges, lsb):
 
 
 def agree(work):
-    found = run_blocks(work, drawn=False)
+    # the block decks and the transistor ramp run side by side
+    dtlo, dthi = ramp_span()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        blocks = pool.submit(run_blocks, work, False)
+        transistor_ramp = pool.submit(rampbench.simulate, RAMP_DECK, work / "ramp", AGREE_RAMP, AGREE_SEGMENTS)
+        found = blocks.result()
+        dt, codes, count, _, _, _, _ = transistor_ramp.result()
     times = parameters(found, "nom")
     write_parameters(work / "tdc_model.params", times,
                      f"nominal block runs at the {os.environ.get('SIGNOFF_CORNER', 'given')} corner")
     print(f"start_insertion_ps = {times['start_insertion']:.3f}")
     print(f"stop_insertion_ps = {times['stop_insertion']:.3f}")
+    print_fired(found)
 
     # transistor edges, then the model's over the same span
-    dtlo, dthi = ramp_span()
-    dt, codes, count, _, _, _, _ = rampbench.simulate(RAMP_DECK, work / "ramp", AGREE_RAMP, AGREE_SEGMENTS)
     transistors = transfer.analyse(dt[:count], codes[:count])
     model_result = model_ramp(work, dtlo, dthi)
 

@@ -35,6 +35,8 @@ def block_values(tag, leaf_extra=np.zeros(TAPS), branch_extra=(0.0, 0.0), group_
     tree |= {f"leaf{k}_{tag}": value for k, value in enumerate(leaf)}
     sampler = {f"aperture{k}_{tag}_ps": -30.0 for k in range(TAPS)}
     sampler |= {f"bracket{k}_{tag}_ps": 0.4 for k in range(TAPS)}
+    if tag == "nom":
+        sampler |= {f"fired{k}_{tag}_ps": 0.0 for k in range(TAPS)}
     return {"line": line, "coarse": coarse, "tree": tree, "sampler": sampler}
 
 
@@ -57,6 +59,21 @@ def test_parameters_give_insertion_delays_and_taps():
     assert np.allclose(times["delay_coarse"][1:], 80.0)
     assert np.allclose(times["leaf"], 175.0)
     assert np.allclose(times["aperture"], -30.0)
+
+
+def test_parameters_add_the_common_clock_delay_to_the_aperture():
+    runs = block_values("nom")
+    runs["sampler"]["fired5_nom_ps"] = 3.0
+    times = modelbench.parameters(merged(runs), "nom")
+    assert times["aperture"][5] == pytest.approx(-27.0)
+    assert np.allclose(np.delete(times["aperture"], 5), -30.0)
+
+
+def test_parameters_fail_without_the_common_clock_runs():
+    runs = block_values("nom")
+    del runs["sampler"]["fired9_nom_ps"]
+    with pytest.raises(mismatch.MismatchError):
+        modelbench.parameters(merged(runs), "nom")
 
 
 def test_parameters_fail_on_unresolved_aperture():
