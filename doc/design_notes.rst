@@ -529,6 +529,50 @@ are shorter range-step transients in the dline deck (the bias settles in
 one conversion), the agree ramp started first, and the model's sampler
 deck with fewer bisection steps once its brackets start on the flips.
 
+4.4 Time plan of the replayed encoder
+-------------------------------------
+
+The run of section 4.3 missed the CI limit, so the time plan was redone on
+scratch runs before the next whole run. A ramp deck of 14 conversions at
+tt (segment deck of run ci-52cf343, extracted core, 30 ps steps, one
+ngspice process each, run side by side on the shared machine) was taken
+with and without the encoder's co-simulation, and a 4-conversion version
+of it with each part of the co-simulation left out. The following table
+gives the CPU time of the short runs and the time points of the long ones.
+
+====================================================  ==============  ===========
+Deck                                                  CPU, 9 periods  Points a
+                                                                      period
+====================================================  ==============  ===========
+encoder co-simulated (adc bridges, Icarus, dac)        91.6 s          576
+co-simulation without the dac bridges                  90.1 s
+adc bridges alone, no Icarus                           91.0 s
+no encoder                                             57.9 s          372
+====================================================  ==============  ===========
+
+The analog-to-digital bridges alone cost the third of the time points,
+whatever the digital side does, and the encoder drives nothing back into
+the analog part. The ramp deck therefore saves the sampler outputs, the
+encoder clock and rstn, and ``tdcmeas.replay`` feeds their crossings of half
+the supply, at the interpolated instants, into the encoder RTL in Icarus
+(``benches/tb_encoder_replay.sv``), whose code is read at the same latency
+as before. A scratch ramp at tt in 50 ps steps with 20 jumps, on the same
+segment netlist, read the same code at every ramp and jump conversion as
+the co-simulated ramp of run ci-52cf343 gives at those dt. The same runs
+checked three option settings against the reltol 1e-4 run: reltol 1e-3 cut
+the CPU time to 55 % but moved tap crossings by up to 10.9 ps, trtol = 1
+changed nothing, and method=trap moved them by up to 1.8 ps for about 15 % less
+time, so the options stay as they are (section 2.5).
+
+Three more changes keep every row and corner. The 500 MS/s ramps, whose
+rows count code errors and jump errors alone, take 4 ps steps
+(``tdcmeas.rampbench``), which resolve an LSB of 33 ps or more; the DNL rows
+keep 2 ps steps at 250 MS/s. The two 64 ns range-step transients moved from
+the dline deck, which runs at nine corner settings and in the range-pin
+fault, to a settle deck that runs only where the settling row is held (tt
+and ss_cold). The agree bench runs its block decks and its transistor ramp
+side by side.
+
 5. Drawn core
 =============
 
