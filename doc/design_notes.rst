@@ -1711,6 +1711,23 @@ fingers, drawn with the latch band kept in place, DRC and LVS clean):
 against 0.34 and 1.82 LSB with the 3 um tail in the same scratch run, so
 the tail is not the cause and the change was not kept.
 
+Second attempt. The equaliser was replaced by two 0.2 um PMOS that
+precharge the pair drains to vdd, as in the usual StrongARM, so that the
+pair first discharges them by a threshold before the regenerating NMOS
+conduct. The same schematic command on two scratch clones, side by side,
+gave the following figures at ss_cold.
+
+==========================  =============  ===============  ==============
+Sampler                     Offset sigma   Aperture sigma   DNL, 3 sigma
+==========================  =============  ===============  ==============
+drains equalised (drawn)    171 / 199 mV   0.29 / 0.34 LSB  1.62 / 1.82
+drains precharged to vdd    149 / 140 mV   0.26 / 0.24 LSB  1.56 / 1.48
+==========================  =============  ===============  ==============
+
+The precharge took only 15 to 30 % off the offset, far from the factor of
+two that the row needs, and it left 140 to 175 undecided runs, so it was
+not kept either.
+
 Open. The row needs the taps to cross lower at the slow corner (the
 crossing rows of this section), or a sampler whose decision stays fast at
 a high input common mode, for example with PMOS inputs, and a sampler deck
