@@ -1674,6 +1674,92 @@ that keeps a latch undecided at the capture edge apart from its threshold.
 None of these was done in this revision, so the specification's row
 dnl_3sigma_model is missed at ss_cold.
 
+Waveforms. The model bench on the schematic core (``signoff sim -j 1
+signoff/tdc.toml model --corner ss_cold --schematic --samples 2``) gave
+dnl_3sigma of 1.62 and 1.82 LSB, an aperture sigma of 0.290 and 0.337 LSB
+(9.96 and 11.56 ps at a 34.3 ps LSB), an offset sigma of 171 and 199 mV and
+126 and 127 undecided runs. Its nominal pass alone, where the 16 samplers
+are identical, gave apertures in two groups, -46 to -50 ps and -59 to
+-63 ps (spread 16.9 ps), and a nominal model DNL of 0.39 LSB. The spread is
+therefore not a threshold mismatch.
+
+The StrongARM's own nodes were then saved in copies of the sampler deck,
+nominal devices, with every clock set at one aperture time before its tap
+crossing (-62, -55 and -48 ps). At the clock edge tn is near 1.0 V and tp
+near 0.3 V. The tail node starts at 1.12 V and takes 20 to 30 ps to
+fall, and the drains start to fall 30 to 40 ps after the clock crossing,
+while the tap crosses. Where the n side leads, tn falls below the pair's
+threshold about 45 ps after the crossing and turns XMIN off before the
+latch has resolved. Far from the flip reset_n stops at 0.27 to 0.46 V
+instead of 0 V. Near the flip (samplers 0 and 3 at -48 ps) reset_n stops at
+0.44 to 0.46 V, set_n droops to 0.70 V and recovers only to 0.86 V 0.8 ns
+later, and drain_n climbs back from 0.12 to 0.42 V as XMIN turns off.
+Neither output is then a logic level, and the NAND latch reads q by its
+own threshold (0.39 and 0.56 V at the end of the run, read as a late clock
+although the n side led). The decision thus moves over a band of 10 to
+15 ps in which both outputs hang. In the same runs every fired sampler
+delayed the later taps by about 3.3 ps each (tap 15 crossed 48 to 51 ps
+later than in the probe run), and by how much depends on whether the
+earlier outputs hang, so the bisection, which moves all 16 clocks at once,
+lands at either end of the band. Where the p
+side wins, tp keeps rising and set_n falls to 0 V within 0.2 to 0.3 ns.
+
+A scratch deck of one sampler on ideal tap waveforms (tap 8 of the probe
+run, driven as a current into 14.7 fF, so that kickback stays on the tap;
+24 samplers of one mismatch draw, seed 1, bisected on the StrongARM outputs)
+gave the same hanging outputs on the n side. Its decision time far from the
+flip was 0.17 ns on the p side, and near the flip it grew with a time
+constant of about 0.26 ns, the latch's regeneration at ss_cold. With the
+tap held apart from the rest of the line, the sample's aperture sigma was
+only 1.44 ps (1.49 ps when read from q), or 21 mV at 15 mV/ps. The
+threshold mismatch of the sampler is therefore far below the 140 to 200 mV
+that the sampler deck reports, and the ss_cold spread comes from the
+hanging n-side decision together with the tap delays that it causes in the
+line.
+
+The following table gives the attempts. The single-sampler sweeps are
+scratch decks of nominal devices with one sampler for each clock time in
+one transient, and "window" is the span of clock times in which the
+StrongARM outputs differ by less than 0.5 V after 0.5 ns.
+
+=========================================  ===================================================
+Attempt (ss_cold, schematic)               Result
+=========================================  ===================================================
+0. Cell as drawn                           Single-sampler sweep: flip at -53 ps, window about
+                                           14 ps, n side outputs 0.5 to 0.6 V apart after 1 ns.
+1. Tail 0.5/1 um (current-limited)         Flip at -165 ps, decision 0.37 ns far from the
+                                           flip, window about 45 ps even after 1 ns.
+2. Tail 1/0.5 um                           Flip at -84 ps, window about 26 ps, n side outputs
+                                           0.55 to 0.77 V apart after 1 ns.
+3. Regenerating pair 2/0.26 um             Window about 23 ps, n side outputs 0.45 to 0.55 V
+                                           apart after 1 ns.
+4. Drains precharged to vdd (two           Window about 15 ps, n side outputs 0.58 to 0.64 V
+   0.2/0.13 um PMOS) in place of XMEQ      apart after 1 ns. Single-sampler mismatch deck:
+                                           1.62 ps against 1.44 ps for the cell as drawn.
+5. Hold pair 0.5/0.26 um from set_n and    Both decisions reach full swing after 1 ns, but
+   reset_n straight to the tail, gates     the window after 0.5 ns is about 30 ps. Model bench,
+   cross-coupled                           sample 1 (command above): the mismatch pass used
+                                           all 18 steps, samplers 5 and 12 were not bracketed
+                                           and the others spread from -38 to -90 ps. The run
+                                           was stopped without a DNL figure. Not kept.
+=========================================  ===================================================
+
+No attempt was kept, so the sampler, its layout and the tap load are
+unchanged, and the slow-hot LSB was not run again. A weaker tail slows the
+decision and widens the band. A larger latch or a drain precharge leaves the
+n side hanging, because the pull-down of the winning side still runs through
+the pair device that the falling tap turns off. The hold pair completes the
+decision of a lone sampler, but in the core it did not give resolved
+apertures.
+
+Open. The sampler must finish its decision before the falling tap turns its
+pair device off, about 45 ps after the crossing at ss_cold, or hold it
+without that device. Candidates are a two-stage (double-tail) sampler whose
+latch has its own tail and does not draw through the input pair, and a
+lower tap crossing at the slow corner. The sampler deck also needs to report
+a sampler whose outputs hang at the end of a run apart from its decision,
+since q alone reads a hanging pair of outputs as either value.
+
 10.7 Model edges at the shorter LSB
 -----------------------------------
 
