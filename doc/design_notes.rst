@@ -1691,7 +1691,7 @@ sigmas held their shares at every corner (cell 0.009 to 0.044 LSB, skew
 0.014 to 0.035 LSB). The row was met by the former line (0.608 LSB at
 ss_cold), so the redesigned core fails it.
 
-Cause, as far as the runs show. The spread comes from a few samplers in
+First reading, from the figures alone. The spread comes from a few samplers in
 each sample whose flip moves by 18 to 30 ps (samplers 1, 3, 12 and 15 of
 the first sample), not from a broad spread, and the sampler deck counted
 167 to 208 runs in which a latch had not decided 1 ns after the last tap
@@ -1702,7 +1702,8 @@ regeneration starts from a small difference, slowly and with the latch's
 own mismatch in control. A time shift of 25 ps is an input offset of
 about 400 mV at the tap slope of 15 mV/ps, which no threshold mismatch
 gives; it is a slow decision, and in the converter such a sampler is
-undecided at the capture edge near its flip.
+undecided at the capture edge near its flip. The waveforms further below
+show why the decision does not finish.
 
 Attempt. The sampler's tail was taken back to 1.5 um (two 0.75 um
 fingers, drawn with the latch band kept in place, DRC and LVS clean):
@@ -1727,13 +1728,6 @@ drains precharged to vdd    149 / 140 mV   0.26 / 0.24 LSB  1.56 / 1.48
 The precharge took only 15 to 30 % off the offset, far from the factor of
 two that the row needs, and it left 140 to 175 undecided runs, so it was
 not kept either.
-
-Open. The row needs the taps to cross lower at the slow corner (the
-crossing rows of this section), or a sampler whose decision stays fast at
-a high input common mode, for example with PMOS inputs, and a sampler deck
-that keeps a latch undecided at the capture edge apart from its threshold.
-None of these was done in this revision, so the specification's row
-dnl_3sigma_model is missed at ss_cold.
 
 Waveforms. The model bench on the schematic core (``signoff sim -j 1
 signoff/tdc.toml model --corner ss_cold --schematic --samples 2``) gave
