@@ -1825,9 +1825,37 @@ line met the row at 0.195 LSB (7.9 ps at 40.6 ps), so the row is lost by
 the shorter LSB, as the review of the plan foresaw, and not by a larger
 edge error.
 
-Cause. The block decks that set the model now load the line with the
-drawn samplers, but the sampler deck clocks each sampler near its own flip
-while the others fire at other times, and the offset error is about two
-thirds of the worst edge. Not mended in this revision: the difference was
-not made a model parameter and the decks were not run with the samplers
-clocked by the tree, which the 6 ps budget needs.
+Cause. The block decks that set the model load the line with the drawn
+samplers in precharge, and the sampler deck clocks each sampler near its
+own flip while the others fire at other times. In the converter every
+sampler fires at once, about 64 ps before the tap that sets the code
+crosses, so the samplers on that tap and the one before it have fired
+while it crosses, and their inputs load it. A scratch copy of the agree
+bench's sampler deck (nominal devices, tt) with all 16 clocks fired at the
+flip instant of one sampler, one run a tap, gave the tap crossing 1.27 ps
+(tap 0), 2.65 ps (tap 1) and 3.10 to 3.28 ps (taps 2 to 15) later than with
+every sampler in precharge, about half the offset error.
+
+Fix. The sampler deck's nominal pass ends with those 16 runs, each
+stopped 100 ps after its tap's probe crossing, and prints the delay as
+fired<k>_nom_ps; the model bench adds it to the nominal aperture, so the
+model's aperture is taken against the line run's taps. The runs add about
+a minute of CPU at tt. ``signoff sim signoff/tdc.toml agree --corner tt``
+on the extracted core then gave the following edge errors (model less
+transistors, transistor ramp in 4 ps steps at a 2 ps largest time step).
+
+===========================  ===============  ===============
+Figure                       Run ci-52cf343   With the fix
+===========================  ===============  ===============
+Offset error                 -6.34 ps         -3.23 ps
+Shape error                  0.093 LSB        0.090 LSB
+Worst edge (edge 15)         9.70 ps          6.50 ps
+Worst edge in LSB            0.267 LSB        0.179 LSB
+===========================  ===============  ===============
+
+The row is met with 0.07 LSB to spare. Edge 15 still lies 3.7 ps beyond
+the others (0.18 LSB against 0.07 to 0.11 LSB), which points at the last
+cell or the last leaf, where the line's end dummy and the tree's outer
+leaf differ from the rest. The nominal model's DNL at tt (``signoff sim
+signoff/tdc.toml model --corner tt``) is 0.034 LSB with the fix, against
+0.055 LSB in run ci-52cf343.
