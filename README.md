@@ -94,7 +94,8 @@ The datasheet (doc/datasheet.rst) gives every figure with its conditions.
 The core, the delay line with its bias and its 16 samplers, is drawn, and
 every converter bench simulates its extraction, capacitance only, with the
 input buffers and the STOP tree as transistor schematics with estimated wire
-loads, in ngspice with the encoder co-simulated in Icarus. The sign-off
+loads, in ngspice, with the sampler outputs replayed into the encoder RTL
+in Icarus. The sign-off
 command labels such rows 'on the schematic', because not every block is
 extracted. Model figures come from the real-number model set from such
 transistor runs at the same corner. Every figure below was taken by the
