@@ -573,6 +573,43 @@ fault, to a settle deck that runs only where the settling row is held (tt
 and ss_cold). The agree bench runs its block decks and its transistor ramp
 side by side.
 
+The whole ``.ci/run`` of revision f6180d2, named ci-f6180d2 in the
+datasheet, ran on a clean clone with an empty HOME (``make signoff``,
+``signoff run -j 4`` of ``signoff/tdc.toml`` beside ``signoff run -j 2`` of
+``signoff/tdc_core.toml``). Two design runs of up to three ngspice processes
+shared the machine with it. The times below are wall times from the start
+of the spec check.
+
+===============================================  ======================================
+Check or run                                     Time
+===============================================  ======================================
+set-up, RTL, layout, pytest, encoder test        about 2 min
+tdc_core: DRC, LVS, extraction, dline at four    28 / 10 / 10 s, spec check 750 s,
+ corners, tapcap, rules, dropped-dummy fault      faults 13 s, alongside
+tdc: ramps tt / ss_cold / ff_hot, 250 MS/s       1939 / 1956 / 1851 s, from 0 s
+ ramps tt / ss_cold / ff_hot, 500 MS/s           976 / 899 / 375 s, one after another
+ dline tt / ss_cold / ff_hot                     108 to 136 s, from 31 min
+ model, 9 samples                                308 to 588 s each, 33 to 54 min
+ agree (block decks beside an 8-segment ramp)    1039 s, from 48 min
+ encoder / flow                                  2 / 90 s
+ ramp early STOP, tt / ss_cold                   315 / 303 s
+ dline ss, 105 C, 1.08 / 1.32 V                  192 / 171 s
+ settle tt / ss_cold                             181 / 156 s
+ model, nominal at tt (dnl_nominal_model)        293 s, from 60 min
+tdc: spec check                                  3892 s
+tdc: faults (range pin, driver slip, majority)  323 s
+whole ``.ci/run``                                4234 s (70.6 min)
+===============================================  ======================================
+
+The ramps ran at 7.2 to 7.9 s of CPU a conversion at 250 MS/s and 5.9 to
+6.8 s at 500 MS/s, against 12.0 to 14.6 s in run ci-52cf343. The whole run
+took 71 minutes against 124, within the CI limit and above the 60 minute
+aim. After the ramps the four slots of ``-j 4`` held runs of one or two
+ngspice processes, so the machine was half idle from 37 minutes on, and
+the agree bench, the longest of them, started only at 48 minutes, after
+the nine model samples, and ended the spec check. More slots for the
+second half of the run is the next lever.
+
 5. Drawn core
 =============
 

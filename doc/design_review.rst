@@ -88,7 +88,7 @@ the item stands in ``signoff/pending``.
        redesigned core the cell and skew shares are met at every corner and
        the aperture share is missed at every corner (listed). The model
        bench puts the sigmas together; its row dnl_3sigma_model is met at tt
-       and ff_hot and missed at ss_cold, 1.42 LSB in run ci-52cf343 (design
+       and ff_hot and missed at ss_cold, 1.41 LSB in run ci-f6180d2 (design
        notes, section 10.6).
    * - R7
      - Leaves that share a tree driver are correlated, so a model of
@@ -317,7 +317,7 @@ the item stands in ``signoff/pending``.
        slope, for about 10 mV input-referred, which the aperture share needs
        at 12 mV/ps and a 33 ps LSB.
      - Own row mismatch_aperture at every corner, missed: 0.041, 0.309 and
-       0.035 LSB in run ci-52cf343. The sampler deck prints the
+       0.035 LSB in run ci-f6180d2. The sampler deck prints the
        input-referred offset in mV in its log (37 to 43 mV at tt and
        ff_hot); the model bench does not print it as a figure yet.
    * - R20
@@ -413,8 +413,11 @@ the item stands in ``signoff/pending``.
        the model load the line, tree and samplers as the converter does, or
        the difference becomes a model parameter.
      - ``agree`` at tt on the new core (row model_edges), printing the worst
-       edge error and the offset error in ps and in LSB. The model's offset
-       at tt lies 6 ps from that of the 2 ps ramp at its 20 ps largest step.
+       edge error and the offset error in ps and in LSB: 6.5 ps (0.179 LSB)
+       and -3.2 ps in run ci-f6180d2, with the delay of the fired samplers
+       on their taps in the model's aperture (design notes, section 10.7).
+       The model's offset at tt lies 4 ps from that of the 2 ps ramp at its
+       20 ps largest step.
    * - F8
      - Drawing the samplers under the taps saves 13 to 15 ps of LSB at
        ss_cold, but the 30 ps centre, a wider cell pair for headroom, wider
@@ -459,5 +462,6 @@ the item stands in ``signoff/pending``.
        plan is redone from it with 10 % margin, with more ramp segments if
        the longest runs do not finish together.
      - CPU per conversion at tt and ss_cold (12.7 and 11.8 s, short ramps
-       on the extracted core) and per-check times of the whole run
-       ci-52cf343, in the design notes (sections 4.3 and 10.4).
+       on the extracted core) and per-check times of the whole runs
+       ci-52cf343 and ci-f6180d2, in the design notes (sections 4.3, 4.4
+       and 10.4).
