@@ -42,9 +42,10 @@ SEED = 7321
 MODEL_STEP_PS = 0.2
 RAMP_DECK = "benches/ramp.sp"
 AGREE_RAMP = {"step": "4p", "tmax": "2p", "njump": "0"}
-# The agree ramp costs about 20 s of CPU a conversion, so it runs in eight
+# The agree ramp costs about 20 s of CPU a conversion and runs late in the
+# sign-off run, when the machine has cores to spare, so it runs in twelve
 # segments, beside the block decks.
-AGREE_SEGMENTS = 8
+AGREE_SEGMENTS = 12
 ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*measure.*failed.*)$")
 FIGURE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)$")
 
