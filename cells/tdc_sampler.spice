@@ -1,44 +1,58 @@
 * ----------------------------------------------------------------------------
-* tdc_sampler.spice    StrongARM sense amplifier with NAND set-reset latch
+* tdc_sampler.spice    two-stage sampler, precharged pair into a NOR latch
 * ----------------------------------------------------------------------------
+* The input pair only discharges its precharged drains. The latch that takes
+* the decision is powered from the rails, so it completes and holds its
+* outputs after the falling tap has turned its pair device off.
 
 .subckt tdc_sampler inp inn clk q qb vdd vss
 
-* ---- StrongARM --------------------------------------------------------------
+* ---- First stage ------------------------------------------------------------
 
 * tail and input pair
-XMT    tail     clk      vss      vss  sg13_lv_nmos w=3u l=0.13u ng=2     $ twice the width, clk pin 3.6 fF in precharge
-XMIP   drain_p  inp      tail     vss  sg13_lv_nmos w=0.8u l=0.25u        $ input 1.0 fF in precharge; twice the area took the slow-hot LSB past 45 ps with the drawn taps
+XMT    tail     clk      vss      vss  sg13_lv_nmos w=2u l=0.13u ng=2     $ two 1 um fingers
+XMIP   drain_p  inp      tail     vss  sg13_lv_nmos w=0.8u l=0.25u        $ input load as the StrongARM's; more area lengthens the slow-hot LSB
 XMIN   drain_n  inn      tail     vss  sg13_lv_nmos w=0.8u l=0.25u        $ matches XMIP
 
-* The tail is common to both sides, so its spread reaches the aperture
-* through the decision delay, which the wider tail shortens from 43 to 39 ps
-* at ss_cold.
-
-* The pair runs near threshold at the tap crossing (vdd/2). At l=0.25u it
-* carries about four times the current of a 0.13u device at ss, -20 C,
-* because the short device has the higher threshold, and its offset is lower.
-
-* regeneration
-XMRP   set_n    reset_n  drain_p  vss  sg13_lv_nmos w=1u l=0.26u     $ four times the area of 0.5/0.13, halves the threshold spread
-XMRN   reset_n  set_n    drain_n  vss  sg13_lv_nmos w=1u l=0.26u     $ matches XMRP
-XMUP   set_n    reset_n  vdd      vdd  sg13_lv_pmos w=0.6u l=0.26u   $ four times the area of 0.3/0.13, as XMRP
-XMUN   reset_n  set_n    vdd      vdd  sg13_lv_pmos w=0.6u l=0.26u   $ matches XMUP
-
-* At the slow corner the pair has little gain before regeneration starts, so
-* the threshold mismatch of the latch devices reaches the input almost
-* undivided. At 0.5/0.13 and 0.3/0.13 it set most of the aperture spread.
-
 * precharge
-XMPP   set_n    clk      vdd      vdd  sg13_lv_pmos w=0.2u l=0.13u   $ least size, keeps the clk load low
-XMPN   reset_n  clk      vdd      vdd  sg13_lv_pmos w=0.2u l=0.13u   $ matches XMPP
+XMPP   drain_p  clk      vdd      vdd  sg13_lv_pmos w=0.3u l=0.13u   $ outpulls the hold switch when clk falls
+XMPN   drain_n  clk      vdd      vdd  sg13_lv_pmos w=0.3u l=0.13u   $ matches XMPP
 
-* The pair drains are equalized rather than pulled to vdd. They settle
-* together near vdd - vth through XMRP and XMRN, which skips the first
-* discharge phase and leaves no memory of the previous decision.
-XMEQ   drain_p  clk      drain_n  vdd  sg13_lv_pmos w=0.2u l=0.13u   $ equal start on both drains
+* A winning side whose tap falls stops discharging its drain once the pair
+* device turns off. The hold switch takes that drain on to the tail from the
+* latch output, so it never rests near the NOR's trip point. Returned to vss
+* it held the drain low through the precharge and the latch never reset.
+XMHP   drain_p  set      tail     vss  sg13_lv_nmos w=0.3u l=0.13u   $ small, loads set lightly
+XMHN   drain_n  reset    tail     vss  sg13_lv_nmos w=0.3u l=0.13u   $ matches XMHP
 
-* ---- NAND set-reset latch ----------------------------------------------------
+* ---- Second stage -----------------------------------------------------------
+
+* Two NOR gates, each fed by one drain and cross-coupled, so both outputs sit
+* low while the drains are high. The side whose drain falls first rises and
+* shuts the other out. The latch draws nothing through the input pair.
+
+* set = nor(drain_p, reset)
+XMSN1  set      drain_p  vss      vss  sg13_lv_nmos w=0.4u l=0.13u   $ holds set low in precharge
+XMSN2  set      reset    vss      vss  sg13_lv_nmos w=0.4u l=0.13u   $ cross-coupled
+XMSP1  stack_s  reset    vdd      vdd  sg13_lv_pmos w=1.2u l=0.13u   $ cross-coupled, shuts set out once reset rises
+XMSP2  set      drain_p  stack_s  vdd  sg13_lv_pmos w=1.2u l=0.13u   $ trips as drain_p falls
+
+* reset = nor(drain_n, set)
+XMRN1  reset    drain_n  vss      vss  sg13_lv_nmos w=0.4u l=0.13u   $ matches XMSN1
+XMRN2  reset    set      vss      vss  sg13_lv_nmos w=0.4u l=0.13u   $ matches XMSN2
+XMRP1  stack_r  set      vdd      vdd  sg13_lv_pmos w=1.2u l=0.13u   $ matches XMSP1
+XMRP2  reset    drain_n  stack_r  vdd  sg13_lv_pmos w=1.2u l=0.13u   $ matches XMSP2
+
+* ---- Output latch -----------------------------------------------------------
+
+* set and reset are low in precharge and one rises at the decision. Their
+* inverters feed the NAND set-reset latch, which holds q and qb through the
+* precharge that follows. A NOR latch on set and reset took 0.48 ns to q at
+* ss_cold through its two-high PMOS.
+XMIPS  set_n    set      vdd      vdd  sg13_lv_pmos w=0.2u l=0.13u   $ only restores set_n in precharge
+XMINS  set_n    set      vss      vss  sg13_lv_nmos w=0.6u l=0.13u   $ low trip point, turns as set rises
+XMIPR  reset_n  reset    vdd      vdd  sg13_lv_pmos w=0.2u l=0.13u   $ matches XMIPS
+XMINR  reset_n  reset    vss      vss  sg13_lv_nmos w=0.6u l=0.13u   $ matches XMINS
 
 * Each feedback input drives the NMOS next to the output because it is the
 * last input to arrive.
