@@ -10,8 +10,8 @@
 * ---- First stage ------------------------------------------------------------
 
 * tail and input pair
-XMT    tail     clk      vss      vss  sg13_lv_nmos w=2u l=0.13u ng=2     $ two 1 um fingers
-XMIP   drain_p  inp      tail     vss  sg13_lv_nmos w=0.8u l=0.25u        $ input load as the StrongARM's; more area lengthens the slow-hot LSB
+XMT    tail     clk      vss      vss  sg13_lv_nmos w=2u l=0.13u ng=2     $ two 1 um fingers, clk pin 2.8 fF in precharge
+XMIP   drain_p  inp      tail     vss  sg13_lv_nmos w=0.8u l=0.25u        $ input 1.05 fF in precharge; more area lengthens the slow-hot LSB
 XMIN   drain_n  inn      tail     vss  sg13_lv_nmos w=0.8u l=0.25u        $ matches XMIP
 
 * precharge
@@ -20,8 +20,9 @@ XMPN   drain_n  clk      vdd      vdd  sg13_lv_pmos w=0.3u l=0.13u   $ matches X
 
 * A winning side whose tap falls stops discharging its drain once the pair
 * device turns off. The hold switch takes that drain on to the tail from the
-* latch output, so it never rests near the NOR's trip point. Returned to vss
-* it held the drain low through the precharge and the latch never reset.
+* latch output, so it never rests near the NOR's trip point. Its source is
+* the tail and not vss, because on vss it held the drain low through the
+* precharge and the latch never reset.
 XMHP   drain_p  set      tail     vss  sg13_lv_nmos w=0.3u l=0.13u   $ small, loads set lightly
 XMHN   drain_n  reset    tail     vss  sg13_lv_nmos w=0.3u l=0.13u   $ matches XMHP
 
@@ -34,7 +35,7 @@ XMHN   drain_n  reset    tail     vss  sg13_lv_nmos w=0.3u l=0.13u   $ matches X
 * set = nor(drain_p, reset)
 XMSN1  set      drain_p  vss      vss  sg13_lv_nmos w=0.4u l=0.13u   $ holds set low in precharge
 XMSN2  set      reset    vss      vss  sg13_lv_nmos w=0.4u l=0.13u   $ cross-coupled
-XMSP1  stack_s  reset    vdd      vdd  sg13_lv_pmos w=1.2u l=0.13u   $ cross-coupled, shuts set out once reset rises
+XMSP1  stack_s  reset    vdd      vdd  sg13_lv_pmos w=1.2u l=0.13u   $ wide for the two-high stack, shuts set out once reset rises
 XMSP2  set      drain_p  stack_s  vdd  sg13_lv_pmos w=1.2u l=0.13u   $ trips as drain_p falls
 
 * reset = nor(drain_n, set)
