@@ -1815,6 +1815,105 @@ lower tap crossing at the slow corner. The sampler deck also needs to report
 a sampler whose outputs hang at the end of a run apart from its decision,
 since q alone reads a hanging pair of outputs as either value.
 
+Fix. The StrongARM was replaced by a two-stage sampler
+(``cells/tdc_sampler.spice``). The first stage is the input pair on a
+clocked tail, with its drains precharged to vdd by two PMOS. Each drain
+drives one input of a NOR gate, and the two NOR gates are cross-coupled, so
+both outputs (set and reset) sit low in precharge and the side whose drain
+falls first rises and shuts the other out. The NOR gates are powered from
+the rails and draw nothing through the input pair, so the decision
+completes and holds after the falling tap has turned its pair device off.
+A small NMOS from each drain to the tail, gated by that side's output,
+takes a winning drain that stopped part way on down to the tail. Two
+inverters with a low trip point feed set_n and reset_n to the NAND
+set-reset latch of the former cell, which holds q and qb through the next
+precharge. The ports and the sense are unchanged.
+
+The second stage has no tail of its own, so it needs no clock inverter. A
+double-tail second stage (PMOS tail on the inverted clock) was tried first
+in a scratch single-sampler deck. Its 0.6/0.3 um clock inverter released
+the latch tail only as the first drain finished falling, both drains were
+low before set and reset rose, and the latch resolved from its own
+imbalance, to the wrong side for early clocks. A NOR set-reset latch on set
+and reset took 0.48 ns to q at ss_cold through its two-high PMOS, so the
+inverters and the NAND latch were kept instead.
+
+The following table gives the sizes.
+
+=====================  ==================  =========================================
+Devices                Size (um)           Reason
+=====================  ==================  =========================================
+Tail                   2/0.13, 2 fingers   clk load below that of the former cell
+Input pair             0.8/0.25            input load as the former cell
+Drain precharge        0.3/0.13            outpulls the hold switch at precharge
+Hold switches          0.3/0.13            light load on set and reset
+NOR NMOS               0.4/0.13            hold set and reset low in precharge
+NOR PMOS (two-high)    1.2/0.13            set rises in about 70 ps at ss_cold
+Inverters              0.6/0.13 N,         low trip point
+                       0.2/0.13 P
+NAND latch             0.4/0.13            as the former cell
+=====================  ==================  =========================================
+
+The model bench on the schematic core gave the following figures
+(``signoff sim -j 1 signoff/tdc.toml model --corner C --schematic
+--samples 2``). Each cell gives samples 1 / 2.
+
+==============================  ===============  ===============  ===============
+Figure (schematic)              ss_cold          tt               ff_hot
+==============================  ===============  ===============  ===============
+DNL at 3 sigma (LSB)            0.613 / 0.339    0.341 / 0.143    0.346 / 0.225
+Aperture sigma (LSB)            0.116 / 0.042    0.070 / 0.020    0.052 / 0.018
+Offset sigma (mV)               69.8 / 25.3      68.6 / 19.9      63.1 / 21.8
+Undecided runs                  15 / 19          0 / 0            0 / 0
+Nominal DNL (LSB)               0.126            0.032            0.115
+Nominal aperture spread (ps)    7.18             1.33             3.71
+==============================  ===============  ===============  ===============
+
+The run without mismatch gave one undecided run at ss_cold and none at tt
+and ff_hot. The nominal apertures at ss_cold lie in one group, 7.18 ps
+wide against 16.9 ps in two groups for the former cell. The row
+mismatch_aperture (0.025 LSB) is still missed at every corner, as it was
+with the former cell. Sample 1 gives nearly the same input-referred offsets
+at ss_cold and tt (about 100 mV on samplers 0, 2, 4 and 8), so they are
+offsets of that draw and not bisection noise. Their cause was not found.
+The bench's offset takes in the line's mismatch wherever it moves the tap
+crossing level. In a scratch deck with ideal taps (nominal devices), 20 mV
+more on both taps moved the flip by 2.3 ps, and by 3.0 ps for the former
+cell, so a share of the figure may come from the line.
+
+A copy of the sampler deck of sample 2 that printed every undecided run
+(stopped after its mismatch pass) printed three, each within 0.1 ps of the
+sampler's flip, with q at 0.36 to 0.72 V. The second stage regenerates
+slowly at its metastable point, probably because its NMOS and PMOS are
+both near threshold at 0.54 V and -20 C. A scratch deck with static inputs
+at 0.85 V (nominal devices) gave q 0.89, 0.53 and 0.37 ns after the clock
+for 1, 10 and 30 mV, a time constant of about 150 ps.
+
+A scratch deck of 12 samplers on copies of the ideal tap 8 (ss_cold
+mismatch, seed 11, clock in 1.5 ps steps) gave a flip sigma of 1.16 ps
+(0.034 LSB) over the 9 samplers whose decision is monotonic in the clock
+time. The other 3 decided late, then early, then late again over one or
+two steps. Nominal devices on the same taps, with the clock 75 ps after the
+flip, gave 0.125 ns from the clock to set and 0.335 ns to q, against
+0.090 ns to set_n and 0.324 ns to q for the former cell in the same deck.
+Within 0.75 ps of the flip q took up to 0.94 ns.
+
+The input and clock loads were taken from a small-signal run at ss_cold
+(clk low, inputs at 0.85 V, schematic). The clk pin is 2.78 fF (3.48 fF for
+the former cell), and each input is 1.05 fF (1.00 fF). The slow-hot fine
+LSB (``signoff sim -j 1 signoff/tdc.toml dline --corner ss_cold
+--schematic``) is 38.03 ps at 1.08 V and 34.23 ps at 1.32 V, against 38.05
+and 34.25 ps with the former cell.
+
+Open. The layout (``layout/tdc_sampler.py``) still draws the StrongARM, so
+the drawn core does not match its schematic. ``signoff run
+signoff/tdc_core.toml --only drc,lvs`` passes DRC and fails LVS (233 NMOS
+in the layout against 341 in the schematic), and the extracted figures wait
+for the new drawing. The new cell holds 27 devices against 18, so the
+sampler is expected to grow in height. The second stage needs a faster
+regeneration at ss_cold to remove the last undecided runs and the
+non-monotonic decisions, and the offsets of sample 1 need a cause.
+
 10.7 Model edges at the shorter LSB
 -----------------------------------
 
