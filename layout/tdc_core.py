@@ -30,6 +30,7 @@ LAYERS = {
 
 # right-hand strap that ties the samplers' vss rail to the line's
 STRAP_X = (line.X_RIGHT + 0.4, line.X_RIGHT + 1.4)
+VDD_STRAP_X = (STRAP_X[1] + 0.6, STRAP_X[1] + 1.6)
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -126,6 +127,20 @@ box("Metal1", line.X_RIGHT - 0.5, line.VSS_RAIL[0], STRAP_X[1] + 0.3, line.VSS_R
 for y in (y_vss, line.VSS_Y):
     for x in (STRAP_X[0] + 0.25, STRAP_X[1] - 0.25):
         cut("Via1", x, y)
+
+# inner sampler rails: vss ones onto the vss strap, vdd ones onto a strap of
+# their own up to the joined top rails
+y_vdd = [(low + high) / 2 - height for net, low, high in sampler.RAILS if net == "vdd"]
+box("Metal2", VDD_STRAP_X[0], min(y_vdd) - 0.2, VDD_STRAP_X[1], 0.1)
+box("Metal1", SLOTS * line.PITCH - 0.5, -0.3, VDD_STRAP_X[1] + 0.3, line.VDD_RAIL[0] + 0.1)
+for x in (VDD_STRAP_X[0] + 0.25, VDD_STRAP_X[1] - 0.25):
+    cut("Via1", x, -0.1)
+for net, low, high in sampler.RAILS:
+    y0, y1 = low - height, high - height
+    strap = STRAP_X if net == "vss" else VDD_STRAP_X
+    box("Metal1", SLOTS * line.PITCH - 0.5, y0, strap[1] + 0.3, y1)
+    for x in (strap[0] + 0.25, strap[1] - 0.25):
+        cut("Via1", x, (y0 + y1) / 2)
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)

@@ -1,11 +1,15 @@
 # ----------------------------------------------------------------------------
-# tdc_sampler.py    drawn StrongARM sampler, SG13_dev PCells
+# tdc_sampler.py    drawn two-stage sampler, SG13_dev PCells
 # ----------------------------------------------------------------------------
 # Run from the project root with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:
 #   klayout -zz -r layout/tdc_sampler.py
 # or import it and call draw(layout). Units are um, origin at the lower left.
-# The StrongARM is mirrored about x = XC, so that its inputs land where the
-# line's tp and tn leave (1.89 and 4.42 um in each 5 um slot).
+# The cell is five rows high: the NAND latch on vss, the inverters, the NOR
+# latch, the input stage and an empty row under the vdd rail. The input stage
+# and the NOR latch are mirrored about x = XC, so that the inputs land where
+# the line's tp and tn leave (1.89 and 4.42 um in each 5 um slot).
+# The inner rails (RAILS) run edge to edge and join those of the next copy;
+# the level above ties them to vdd and vss at the end of the row.
 
 import os
 
@@ -18,12 +22,14 @@ GDS = "build/gds/tdc_sampler.gds"
 # ----------------------------------------------------------------------------
 
 SIZES = {
-    "tail":      ("nmos", "3u",   "0.13u", 2),
+    "tail":      ("nmos", "2u",   "0.13u", 2),
     "pair":      ("nmos", "0.8u", "0.25u", 1),
-    "regen":     ("nmos", "1u",   "0.26u", 1),
-    "cross":     ("pmos", "0.6u", "0.26u", 1),
-    "precharge": ("pmos", "0.2u", "0.13u", 1),
-    "equalizer": ("pmos", "0.2u", "0.13u", 1),
+    "precharge": ("pmos", "0.3u", "0.13u", 1),
+    "hold":      ("nmos", "0.3u", "0.13u", 1),
+    "nor_n":     ("nmos", "0.8u", "0.13u", 2),
+    "nor_p":     ("pmos", "2.4u", "0.13u", 2),
+    "inv_n":     ("nmos", "1.2u", "0.13u", 2),
+    "inv_p":     ("pmos", "0.4u", "0.13u", 2),
     "nand_n":    ("nmos", "0.8u", "0.13u", 2),
     "nand_p":    ("pmos", "0.8u", "0.13u", 2),
 }
@@ -34,15 +40,13 @@ SIZES = {
 
 WIDTH  = 5.0
 GRID   = 0.005
-XC     = 3.155     # mirror axis of the StrongARM
+XC     = 3.155     # mirror axis of the input stage and the NOR latch
 X_INP  = 1.89      # inp on Metal2, as the line's tp
 X_INN  = 2 * XC - X_INP
 X_OUT  = 1.64      # outer Activ edge of the p column
-X_EQUAL = XC - 0.42  # equalizer drain on Metal2, p side
-X_PAD  = 2.20      # reset_n gate contact of the p side
-X_SET  = 0.83      # set_n down to the latch on Metal2
-X_RESET = 1.30     # reset_n down to the latch on Metal2
 X_NAND = (0.31, 1.84)  # NAND-q and NAND-qb, left Activ edges
+X_INV  = 0.31      # inverter pair, left Activ edge
+X_CLK  = 4.03      # clk pin
 VSS_RAIL = (0.14, 0.94)
 RAIL   = 0.8
 
@@ -51,6 +55,9 @@ RAIL   = 0.8
 INPUT_LINES = True
 RISER  = 0.6
 INPUTS = []
+
+# inner rails, (net, bottom, top), filled in by draw()
+RAILS = []
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
@@ -90,10 +97,13 @@ class Canvas:
         self.box("Metal1", x - half, y - 0.15, x + half, y + 0.15)
         self.box("Metal2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
 
-    def poly_contact(self, x, y):
+    def poly_contact(self, x, y, slim=False):
         self.box("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
         self.cut("Cont", x, y)
-        self.box("Metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        if slim:
+            self.box("Metal1", x - 0.08, y - 0.13, x + 0.08, y + 0.13)
+        else:
+            self.box("Metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
     def label(self, metal, text, x, y):
         self.cell.shapes(self.layout.layer(PINS[metal], 2)).insert(pya.DBox(x - 0.05, y - 0.05, x + 0.05, y + 0.05))
@@ -105,27 +115,38 @@ class Canvas:
             self.variants[role] = self.layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": str(ng)})
         return self.variants[role]
 
-    def extent(self, role, rotate=False):
+    def extent(self, role):
         activ = self.pcell(role).dbbox_per_layer(self.layer["Activ"])
-        return (activ.height(), activ.width()) if rotate else (activ.width(), activ.height())
+        return activ.width(), activ.height()
 
-    def device(self, role, x, y, rotate=False):
-        """Place a kit PCell with its Activ's lower left corner at (x, y);
-        rotated devices turn their gates horizontal."""
+    def device(self, role, x, y):
+        """Place a kit PCell with its Activ's lower left corner at (x, y)."""
         pcell = self.pcell(role)
         activ = pcell.dbbox_per_layer(self.layer["Activ"])
-        rotation = pya.DTrans(1, False, 0, 0) if rotate else pya.DTrans()
-        placed = rotation * activ
-        trans = pya.DTrans(pya.DVector(x - placed.left, y - placed.bottom)) * rotation
+        trans = pya.DTrans(pya.DVector(x - activ.left, y - activ.bottom))
         self.cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
 
         box = trans * activ
-        metal = sorted({(trans * shape.dbbox()).center().x if not rotate else (trans * shape.dbbox()).center().y
+        metal = sorted({round((trans * shape.dbbox()).center().x, 4)
                         for shape in pcell.shapes(self.layer["Metal1"]).each()})
         gates = {str(trans * shape.dbbox()): trans * shape.dbbox()
                  for shape in pcell.shapes(self.layer["GatPoly"]).each()}
-        gates = sorted(gates.values(), key=lambda gate: gate.center().y if rotate else gate.center().x)
+        gates = sorted(gates.values(), key=lambda gate: gate.center().x)
         return Device((box.left, box.bottom, box.right, box.top), metal, gates)
+
+    def rail(self, net, y0, y1, tap=True):
+        """Edge-to-edge Metal1 rail with a contacted tap under it."""
+        self.box("Metal1", 0, y0, WIDTH, y1)
+        if not tap:
+            return
+        middle = (y0 + y1) / 2
+        self.box("Activ", 0.3, middle - 0.15, WIDTH - 0.3, middle + 0.15)
+        if net == "vss":
+            self.box("pSD", 0, middle - 0.23, WIDTH, middle + 0.23)
+        x = 0.5
+        while x < WIDTH - 0.4:
+            self.cut("Cont", x, middle)
+            x += 0.5
 
 
 def mirror(x):
@@ -133,153 +154,16 @@ def mirror(x):
 
 
 # ----------------------------------------------------------------------------
-# StrongARM
-# ----------------------------------------------------------------------------
-
-def strongarm(canvas, band):
-    box, via = canvas.box, canvas.via
-
-    # input pair, its sources to the tail bar
-    tail = band["tail"]
-    y_pair = band["top"]
-    y_tail_bar = y_pair - 0.48
-    width, _ = canvas.extent("pair")
-    pair_p = canvas.device("pair", X_OUT, y_pair)
-    pair_n = canvas.device("pair", mirror(X_OUT + width), y_pair)
-    outer_p, outer_n = pair_p.strips[0], pair_n.strips[-1]
-    for x in (outer_p, outer_n):
-        box("Metal1", x - 0.08, y_tail_bar, x + 0.08, y_pair + 0.02)
-    box("Metal1", tail.strips[1] - 0.08, tail.y1 - 0.02, tail.strips[1] + 0.08, y_tail_bar + 0.2)
-    box("Metal1", outer_p - 0.08, y_tail_bar, outer_n + 0.08, y_tail_bar + 0.2)
-
-    # clk rises from the tail's gate on the right, then up the middle
-    x_tail = tail.strips[1]
-    box("Metal2", XC - 0.1, y_tail_bar - 0.05, x_tail + 0.1, y_tail_bar + 0.25)
-
-    # input gates, contacted above the pair under the input lines
-    top = pair_p.y1
-    y_input = top + 0.335
-    for device, x in ((pair_p, X_INP), (pair_n, X_INN)):
-        gate = device.gates[0]
-        box("GatPoly", gate.left, top, gate.right, top + 0.475)
-        canvas.poly_contact(x, y_input)
-        via(x, y_input)
-
-    # regenerating pair
-    y_regen = top + 0.845
-    width, _ = canvas.extent("regen")
-    regen_p = canvas.device("regen", X_OUT, y_regen)
-    regen_n = canvas.device("regen", mirror(X_OUT + width), y_regen)
-
-    # drain_p and drain_n between pair and regen, with a landing for the
-    # equalizer's Metal2
-    y_drain = round((top + y_regen) / 2 / GRID) * GRID
-    for pair, regen, landing in ((pair_p, regen_p, X_EQUAL), (pair_n, regen_n, mirror(X_EQUAL))):
-        inner = pair.strips[-1] if pair is pair_p else pair.strips[0]
-        inner_regen = regen.strips[-1] if regen is regen_p else regen.strips[0]
-        box("Metal1", min(inner, inner_regen) - 0.08, top - 0.02, max(inner, inner_regen) + 0.08, y_regen + 0.02)
-        box("Metal1", min(inner, landing) - 0.08, y_drain - 0.15, max(inner, landing) + 0.08, y_drain + 0.15)
-        via(landing, y_drain, wide=False)
-
-    # cross-coupling between regen and cross pair, on their common gates
-    y_set = regen_p.y1 + 0.335
-    y_reset = y_set + 0.47
-    y_cross = y_reset + 0.335
-    for device in (regen_p, regen_n):
-        gate = device.gates[0]
-        box("GatPoly", gate.left, device.y1, gate.right, y_cross)
-    canvas.poly_contact(X_PAD, y_reset)
-    canvas.poly_contact(mirror(X_PAD), y_set)
-    set_x, reset_x = regen_p.strips[0], regen_n.strips[-1]
-    box("Metal1", set_x - 0.08, y_set - 0.1, mirror(X_PAD), y_set + 0.1)
-    box("Metal1", X_PAD, y_reset - 0.1, reset_x + 0.08, y_reset + 0.1)
-
-    # cross-coupled PMOS
-    width, _ = canvas.extent("cross")
-    cross_p = canvas.device("cross", X_OUT, y_cross)
-    cross_n = canvas.device("cross", mirror(X_OUT + width), y_cross)
-    for x in (set_x, reset_x):
-        box("Metal1", x - 0.08, regen_p.y1 - 0.02, x + 0.08, cross_p.y0 + 0.02)
-
-    # Equalizer turned on its side in the centre, so that its drains reach
-    # their Metal2 on either side of the clk line.
-    width, _ = canvas.extent("equalizer", rotate=True)
-    equal = canvas.device("equalizer", XC - width / 2, cross_p.y1 + 0.28, rotate=True)
-    for strip, landing in ((equal.strips[0], X_EQUAL), (equal.strips[-1], mirror(X_EQUAL))):
-        box("Metal1", min(XC, landing), strip - 0.08, max(XC, landing), strip + 0.08)
-        via(landing, strip, wide=False)
-        box("Metal2", landing - 0.1, y_drain, landing + 0.1, strip)
-
-    # precharge, level with the top of the equalizer
-    y_bar = equal.y1 + 0.07
-    width, _ = canvas.extent("precharge")
-    pre_p = canvas.device("precharge", X_OUT, y_bar - 0.37)
-    pre_n = canvas.device("precharge", mirror(X_OUT + width), y_bar - 0.37)
-    for cross, pre in ((cross_p, pre_p), (cross_n, pre_n)):
-        outer = cross.strips[0] if cross is cross_p else cross.strips[-1]
-        inner = cross.strips[-1] if cross is cross_p else cross.strips[0]
-        inner_pre = pre.strips[-1] if pre is pre_p else pre.strips[0]
-        box("Metal1", outer - 0.08, cross.y1 - 0.02, outer + 0.08, pre.y0 + 0.1)
-        box("Metal1", min(inner, inner_pre) - 0.08, cross.y1 - 0.1, max(inner, inner_pre) + 0.08, cross.y1 + 0.1)
-        box("Metal1", inner_pre - 0.08, cross.y1, inner_pre + 0.08, pre.y0 + 0.1)
-
-    # clk bar over precharge and equalizer gates, fed from the clk line
-    y_clk = y_bar + 0.2
-    gate = equal.gates[0]
-    x_riser = equal.x1 + 0.07
-    box("GatPoly", gate.right, gate.bottom, x_riser + 0.13, gate.top)
-    box("GatPoly", x_riser, gate.bottom, x_riser + 0.13, y_bar + 0.2)
-    box("GatPoly", pre_p.gates[0].left, y_bar, pre_n.gates[0].right, y_bar + 0.2)
-    box("GatPoly", XC - 0.15, y_bar, XC + 0.15, y_clk + 0.15)
-    canvas.poly_contact(XC, y_clk)
-    via(XC, y_clk)
-    box("Metal2", XC - 0.1, y_tail_bar - 0.05, XC + 0.1, y_clk + 0.145)
-
-    # input lines to the top edge, or, under the drawn line, a short Metal2
-    # riser that the core takes up to Metal4
-    height = y_clk + 1.13
-    y_end = height if INPUT_LINES else y_input + RISER
-    for x in (X_INP, X_INN):
-        box("Metal2", x - 0.1, y_input - 0.145, x + 0.1, y_end)
-    INPUTS[:] = [y_input]
-
-    # vdd from the precharge sources
-    for pre in (pre_p, pre_n):
-        inner = pre.strips[-1] if pre is pre_p else pre.strips[0]
-        box("Metal1", inner - 0.08, pre.y0 + 0.1, inner + 0.08, height - RAIL + 0.1)
-
-    box("pSD", pre_p.x0 - 0.18, cross_p.y0 - 0.3, pre_n.x1 + 0.18, pre_p.y1 + 0.3)
-
-    # set_n and reset_n down the left strip to the latch
-    y_stub = regen_p.y0 + 0.5
-    box("Metal1", X_SET - 0.105, y_stub - 0.1, set_x + 0.08, y_stub + 0.1)
-    via(X_SET, y_stub, wide=False)
-    box("Metal2", X_SET - 0.1, band["y_gate"], X_SET + 0.1, y_stub)
-    gate = regen_p.gates[0]
-    box("GatPoly", X_RESET - 0.15, y_reset - 0.1, gate.left + 0.01, y_reset + 0.1)
-    canvas.poly_contact(X_RESET, y_reset)
-    via(X_RESET, y_reset)
-    box("Metal2", X_RESET - 0.1, band["y_gate"], X_RESET + 0.1, y_reset)
-
-    # vdd down the left edge to the latch
-    box("Metal1", 0.3, band["y_vdd"], 0.46, height - RAIL + 0.1)
-
-    return height, cross_p.y0 - 0.31
-
-
-# ----------------------------------------------------------------------------
-# Latch and tail
+# NAND latch
 # ----------------------------------------------------------------------------
 
 def latch(canvas):
-    """NAND set-reset latch and the StrongARM tail, in a band above vss.
-    Each NAND is a standard-cell pair: series NMOS (vss, A, stack, B, out)
-    under parallel PMOS (vdd, A, out, B, vdd) on common gates."""
+    """NAND set-reset latch in a band above vss. Each NAND is a standard-cell
+    pair: series NMOS (vss, A, stack, B, out) under parallel PMOS (vdd, A,
+    out, B, vdd) on common gates."""
     box, via = canvas.box, canvas.via
     y_q, y_qb = 1.27, 1.78
-    y_nmos, y_tail = 2.35, 1.65
-    _, tail_height = canvas.extent("tail")
-    well = max(y_nmos + 0.4, y_tail + tail_height) + 0.31
+    y_nmos, well = 2.35, 3.46
     y_pmos = well + 0.31
     y_gate = y_nmos + 0.76
     y_vdd = y_pmos + 0.98
@@ -322,41 +206,282 @@ def latch(canvas):
     canvas.label("Metal2", "q", nmos_q.strips[-1], 0.2)
     canvas.label("Metal2", "qb", nmos_b.strips[-1], 0.2)
 
-    # set_n and reset_n arrive on Metal2 from the left strip
-    for x, line in ((X_NAND[0], X_SET), (X_NAND[1], X_RESET)):
+    # A inputs, reached on Metal2 from the inverters above
+    for x in X_NAND:
         via(x + 0.25, y_gate)
-        box("Metal2", min(x + 0.25, line) - 0.1, y_gate - 0.15, max(x + 0.25, line) + 0.1, y_gate + 0.15)
 
-    # vdd line with an ntap, and the band's well
-    box("Metal1", 0.3, y_vdd - 0.15, 3.6, y_vdd + 0.15)
-    box("Activ", 0.3, y_vdd - 0.15, 3.6, y_vdd + 0.15)
-    x = 0.5
-    while x < 3.5:
-        canvas.cut("Cont", x, y_vdd)
-        x += 0.5
-    box("NWell", 0, well, WIDTH, y_vdd + 0.15 + 0.24)
+    # vdd rail with an ntap
+    canvas.rail("vdd", y_vdd - 0.15, y_vdd + 0.15)
+    return {"well": well, "y_gate": y_gate, "top": y_vdd + 0.15}
 
-    # tail to the right of the latch, clk from the lower edge
-    tail = canvas.device("tail", nands[1][0].x1 + 0.21, y_tail)
-    for x in (tail.strips[0], tail.strips[-1]):
-        box("Metal1", x - 0.08, VSS_RAIL[1] - 0.1, x + 0.08, tail.y0 + 0.02)
+
+# ----------------------------------------------------------------------------
+# Inverters
+# ----------------------------------------------------------------------------
+
+def inverters(canvas, band):
+    """set_n and reset_n: a two-finger pair on a shared source, PMOS on the
+    vdd rail below, NMOS under the vss rail above."""
+    box, via = canvas.box, canvas.via
+    y_pmos = band["top"] + 0.43
+    pmos = canvas.device("inv_p", X_INV, y_pmos)
+    well = pmos.y1 + 0.31
+    nmos = canvas.device("inv_n", X_INV, well + 0.31)
+
+    # gates, widened where the 0.2 um PMOS fingers sit off the NMOS ones
+    for low, high in zip(pmos.gates, nmos.gates):
+        box("GatPoly", min(low.left, high.left), low.top, max(low.right, high.right), high.bottom)
+
+    # outputs: strips joined across the gap, then down on Metal2 to the A inputs
+    set_n, vdd, reset_n = pmos.strips
+    box("Metal1", set_n - 0.08, pmos.y1 - 0.02, set_n + 0.08, nmos.y0 + 0.02)
+    box("Metal1", nmos.strips[-1] - 0.08, pmos.y1 - 0.02, reset_n + 0.08, nmos.y0 + 0.02)
+    box("Metal1", vdd - 0.08, band["top"] - 0.1, vdd + 0.08, pmos.y0 + 0.02)
+    y_out = (pmos.y0 + pmos.y1) / 2
+    y_gate = band["y_gate"]
+    for x, target in ((set_n, X_NAND[0] + 0.25), (reset_n, X_NAND[1] + 0.25)):
+        via(x, y_out, wide=False)
+        box("Metal2", x - 0.1, y_gate, x + 0.1, y_out)
+        box("Metal2", min(x, target) - 0.1, y_gate - 0.145, max(x, target) + 0.1, y_gate + 0.145)
+
+    # set and reset contacted above the NMOS, either side of its vss strip
+    y_in = nmos.y1 + 0.45
+    gate_set, gate_reset = nmos.gates
+    x_set, x_reset = nmos.strips[1] - 0.41, nmos.strips[1] + 0.41
+    for gate, x in ((gate_set, x_set), (gate_reset, x_reset)):
+        box("GatPoly", gate.left, gate.top - 0.02, gate.right, y_in)
+        canvas.poly_contact(x, y_in)
+    vss = nmos.strips[1]
+    y_rail = y_in + 0.35
+    box("Metal1", vss - 0.08, nmos.y1 - 0.02, vss + 0.08, y_rail + 0.02)
+    canvas.rail("vss", y_rail, y_rail + 0.4)
+    return {"well": well, "y_in": y_in, "x_set": x_set, "x_reset": x_reset,
+            "top": y_rail + 0.4, "rails": [("vss", y_rail, y_rail + 0.4)]}
+
+
+# ----------------------------------------------------------------------------
+# NOR latch
+# ----------------------------------------------------------------------------
+
+def nor_latch(canvas, band):
+    """set = nor(drain_p, reset) and reset = nor(drain_n, set), NMOS on the vss
+    rail below, PMOS under the vdd rail above. Each NOR has its drain input on
+    the inner gate and its cross-coupled input on the outer one; the two
+    cross-couplings are poly jumpers, one under the NMOS and one over the PMOS."""
+    box, via = canvas.box, canvas.via
+    width, _ = canvas.extent("nor_n")
+    x_p, x_n = X_OUT, mirror(X_OUT + width)
+
+    # reset's jumper to the set NOR's outer gate, under the NMOS
+    y_jump_low = band["top"] + 0.35
+    y_nmos = y_jump_low + 0.55
+    nmos_p = canvas.device("nor_n", x_p, y_nmos)
+    nmos_n = canvas.device("nor_n", x_n, y_nmos)
+    y_jog = nmos_p.y1 + 0.35
+    y_pmos = y_jog + 0.35
+    pmos_p = canvas.device("nor_p", x_p, y_pmos)
+    pmos_n = canvas.device("nor_p", x_n, y_pmos)
+
+    # one pSD over both PMOS, too close to stand apart
+    box("pSD", pmos_p.x0 - 0.18, pmos_p.y0 - 0.3, pmos_n.x1 + 0.18, pmos_p.y1 + 0.3)
+
+    # common gates
+    for nmos, pmos in ((nmos_p, pmos_p), (nmos_n, pmos_n)):
+        for low, high in zip(nmos.gates, pmos.gates):
+            box("GatPoly", low.left, low.top, low.right, high.bottom)
+
+    # vss strips down to the rail below
+    for nmos in (nmos_p, nmos_n):
+        for x in (nmos.strips[0], nmos.strips[-1]):
+            box("Metal1", x - 0.08, band["top"] - 0.1, x + 0.08, nmos.y0 + 0.02)
+
+    # outputs: NMOS middle strip to the PMOS inner strip
+    set_in, set_out = nmos_p.strips[1], pmos_p.strips[-1]
+    reset_in, reset_out = nmos_n.strips[1], pmos_n.strips[0]
+    for middle, inner in ((set_in, set_out), (reset_in, reset_out)):
+        box("Metal1", middle - 0.08, nmos_p.y1 - 0.02, middle + 0.08, y_jog + 0.1)
+        box("Metal1", min(middle, inner) - 0.08, y_jog - 0.1, max(middle, inner) + 0.08, y_jog + 0.1)
+        box("Metal1", inner - 0.08, y_jog - 0.1, inner + 0.08, pmos_p.y0 + 0.02)
+
+    # set and reset down to the inverters, set on Metal2, reset on Metal1
+    x_set_down, x_reset_down = 2.71, 3.6
+    y_in = band["y_in"]
+    for x in (x_set_down, x_reset_down):
+        via(x, y_jog)
+        box("Metal2", x - 0.1, y_in, x + 0.1, y_jog)
+    via(x_reset_down, y_in)
+    box("Metal2", band["x_set"] - 0.1, y_in - 0.145, x_set_down + 0.1, y_in + 0.145)
+    via(band["x_set"], y_in)
+    box("Metal1", band["x_reset"] - 0.15, y_in - 0.1, x_reset_down, y_in + 0.1)
+
+    # jumper under the NMOS: set NOR outer gate to reset's middle strip
+    gate = nmos_p.gates[0]
+    y_low = y_jump_low
+    box("GatPoly", gate.left, y_low - 0.1, gate.right, gate.bottom)
+    box("GatPoly", gate.left, y_low - 0.1, reset_in, y_low + 0.1)
+    canvas.poly_contact(reset_in, y_low)
+    box("Metal1", reset_in - 0.08, y_low, reset_in + 0.08, y_nmos + 0.02)
+
+    # drain inputs on the inner gates, contacted over the PMOS
+    top = pmos_p.y1
+    y_drain = top + 0.35
+    x_drain_n = pmos_n.gates[0].right + 0.04
+    x_drain_p = mirror(x_drain_n)
+    for gate, x in ((pmos_p.gates[1], x_drain_p), (pmos_n.gates[0], x_drain_n)):
+        box("GatPoly", gate.left, top, gate.right, y_drain + 0.15)
+        canvas.poly_contact(x, y_drain, slim=True)
+    via_p, via_n = x_drain_p - 0.02, x_drain_n + 0.02
+    via(via_p, y_drain, wide=False)
+    via(via_n, y_drain, wide=False)
+    for x in (via_n - 0.12, mirror(via_n - 0.12) - 0.34):
+        box("Metal1", x, y_drain - 0.15, x + 0.34, y_drain + 0.15)
+
+    # jumper over the PMOS: set's inner strip to the reset NOR outer gate
+    y_high = y_drain + 0.55
+    box("Metal1", set_out - 0.08, top - 0.02, set_out + 0.08, y_high + 0.15)
+    box("Metal1", reset_out - 0.08, top - 0.02, reset_out + 0.08, y_high + 0.15)
+    canvas.poly_contact(set_out, y_high)
+    gate = pmos_n.gates[1]
+    box("GatPoly", gate.left, top, gate.right, y_high + 0.1)
+    box("GatPoly", set_out, y_high - 0.1, gate.right, y_high + 0.1)
+
+    # set and reset up to the hold switches
+    x_set_up, x_reset_up = 2.74, mirror(2.74)
+    via(x_set_up, y_high)
+    via(x_reset_up, y_high)
+
+    # vdd strips up to the rail
+    y_rail = y_high + 0.35
+    for x in (pmos_p.strips[0], pmos_n.strips[-1]):
+        box("Metal1", x - 0.08, top - 0.02, x + 0.08, y_rail + 0.02)
+    canvas.rail("vdd", y_rail, y_rail + 0.4)
+    return {"well": nmos_p.y1 + 0.39, "top": y_rail + 0.4,
+            "drain": ((via_p, y_drain), (via_n, y_drain)),
+            "up": ((x_set_up, y_high), (x_reset_up, y_high)),
+            "rails": [("vdd", y_rail, y_rail + 0.4)]}
+
+
+# ----------------------------------------------------------------------------
+# Input stage
+# ----------------------------------------------------------------------------
+
+def input_stage(canvas, band):
+    """Precharge on the vdd rail below, then hold switch, input pair and tail
+    under the vss rail above. Per side the drain is the outer strip column
+    and the tail the inner one."""
+    box, via = canvas.box, canvas.via
+
+    # clk bar under the precharge gates, contacted in the middle
+    y_bar = band["top"] + 0.35
+    y_pre = y_bar + 0.35
+    width, _ = canvas.extent("precharge")
+    pre_p = canvas.device("precharge", X_OUT, y_pre)
+    pre_n = canvas.device("precharge", mirror(X_OUT + width), y_pre)
+    left, right = pre_p.gates[0], pre_n.gates[0]
+    box("GatPoly", left.left, y_bar - 0.1, right.right, y_bar + 0.1)
+    for gate in (left, right):
+        box("GatPoly", gate.left, y_bar, gate.right, gate.bottom)
+    canvas.poly_contact(XC, y_bar)
+    via(XC, y_bar)
+
+    # precharge sources down to the rail
+    for pre in (pre_p, pre_n):
+        inner = pre.strips[-1] if pre is pre_p else pre.strips[0]
+        box("Metal1", inner - 0.08, band["top"] - 0.1, inner + 0.08, pre.y0 + 0.02)
+    well_top = pre_p.y1 + 0.31
+
+    # hold switches, gates contacted below on the inner side
+    y_contact = pre_p.y1 + 0.55
+    y_hold = y_contact + 0.33
+    width, _ = canvas.extent("hold")
+    hold_p = canvas.device("hold", X_OUT, y_hold)
+    hold_n = canvas.device("hold", mirror(X_OUT + width), y_hold)
+    x_hold_p, x_hold_n = hold_p.strips[0] + 0.41, mirror(hold_p.strips[0] + 0.41)
+    for hold, x in ((hold_p, x_hold_p), (hold_n, x_hold_n)):
+        gate = hold.gates[0]
+        box("GatPoly", gate.left, y_contact, gate.right, gate.bottom)
+        canvas.poly_contact(x, y_contact)
+        via(x, y_contact)
+
+    # input pair
+    y_pair = hold_p.y1 + 0.57
+    width, _ = canvas.extent("pair")
+    pair_p = canvas.device("pair", X_OUT, y_pair)
+    pair_n = canvas.device("pair", mirror(X_OUT + width), y_pair)
+
+    # drain columns, outer strips from the precharge to the pair
+    for x in (pair_p.strips[0], pair_n.strips[-1]):
+        box("Metal1", x - 0.08, y_pre - 0.02, x + 0.08, pair_p.y1)
+
+    # input gates, contacted above the pair
+    top = pair_p.y1
+    y_input = top + 0.335
+    for device, x in ((pair_p, X_INP), (pair_n, X_INN)):
+        gate = device.gates[0]
+        box("GatPoly", gate.left, top, gate.right, top + 0.485)
+        canvas.poly_contact(x, y_input)
+        via(x, y_input)
+    INPUTS[:] = [y_input]
+
+    # tail columns, inner strips up to the tail bar
+    y_tail_bar = y_input + 0.45
+    for inner in ((hold_p.strips[-1], pair_p.strips[-1]), (hold_n.strips[0], pair_n.strips[0])):
+        box("Metal1", min(inner) - 0.08, y_hold, max(inner) + 0.08, y_tail_bar + 0.1)
+    box("Metal1", hold_p.strips[-1] - 0.08, y_tail_bar - 0.1, hold_n.strips[0] + 0.08, y_tail_bar + 0.1)
+
+    # tail, its drain down to the bar, sources up to the rail, clk on top
+    width, _ = canvas.extent("tail")
+    tail = canvas.device("tail", XC - width / 2, y_tail_bar + 0.28)
+    box("Metal1", XC - 0.08, y_tail_bar, XC + 0.08, tail.y0 + 0.02)
+    y_clk = tail.y1 + 0.35
     for gate in tail.gates:
-        box("GatPoly", gate.left, tail.y0 - 0.5, gate.right, gate.bottom)
-    box("GatPoly", tail.gates[0].left, tail.y0 - 0.5, tail.gates[-1].right, tail.y0 - 0.2)
-    x_tail = tail.strips[1]
-    canvas.poly_contact(x_tail, tail.y0 - 0.35)
-    via(x_tail, tail.y0 - 0.35)
-    top = y_vdd + 0.15 + 0.24 + 0.31 + 0.15
-    box("Metal2", x_tail - 0.1, 0, x_tail + 0.1, top - 0.38)
-    canvas.label("Metal2", "clk", x_tail, 0.2)
-    return {"tail": tail, "top": top, "y_gate": y_gate, "y_vdd": y_vdd}
+        box("GatPoly", gate.left, gate.top - 0.02, gate.right, y_clk)
+    box("GatPoly", tail.gates[0].left, y_clk - 0.15, tail.gates[-1].right, y_clk + 0.15)
+    canvas.poly_contact(XC, y_clk)
+    via(XC, y_clk)
+    y_rail = y_clk + 0.35
+    for x in (tail.strips[0], tail.strips[-1]):
+        box("Metal1", x - 0.08, tail.y1 - 0.02, x + 0.08, y_rail + 0.02)
+    canvas.rail("vss", y_rail, y_rail + 0.4)
+
+    return {"well": well_top, "top": y_rail + 0.4, "y_bar": y_bar, "y_clk": y_clk,
+            "y_input": y_input,
+            "drain": ((pair_p.strips[0], y_pre + 0.17), (pair_n.strips[-1], y_pre + 0.17)),
+            "hold": ((x_hold_p, y_contact), (x_hold_n, y_contact)),
+            "rails": [("vss", y_rail, y_rail + 0.4)]}
 
 
 # ----------------------------------------------------------------------------
-# Rails, well and ties
+# Routes between the rows
 # ----------------------------------------------------------------------------
 
-def rails(canvas, height, well):
+def routes(canvas, nor, stage):
+    """drain_p, drain_n, set and reset between the NOR latch and the input
+    stage on Metal2, each side jogging outwards just above its via."""
+    box, via = canvas.box, canvas.via
+    for (x_from, y_from), (x_to, y_to) in zip(nor["drain"] + nor["up"], stage["drain"] + stage["hold"]):
+        box("Metal2", min(x_from, x_to) - 0.1, y_from - 0.145, max(x_from, x_to) + 0.1, y_from + 0.145)
+        box("Metal2", x_to - 0.1, y_from, x_to + 0.1, y_to)
+    for x, y in stage["drain"]:
+        via(x, y, wide=False)
+
+
+def clock(canvas, band, stage):
+    """clk from its pin up the right, across above the latch, then up the
+    axis to the precharge bar and the tail."""
+    box = canvas.box
+    y_turn = band["y_turn"]
+    box("Metal2", X_CLK - 0.1, 0, X_CLK + 0.1, y_turn + 0.145)
+    box("Metal2", XC - 0.1, y_turn - 0.145, X_CLK + 0.1, y_turn + 0.145)
+    box("Metal2", XC - 0.1, y_turn - 0.145, XC + 0.1, stage["y_clk"])
+    canvas.label("Metal2", "clk", X_CLK, 0.2)
+
+
+# ----------------------------------------------------------------------------
+# Rails and wells
+# ----------------------------------------------------------------------------
+
+def rails(canvas, height, wells):
     box, cut = canvas.box, canvas.cut
     box("Metal1", 0, VSS_RAIL[0], WIDTH, VSS_RAIL[1])
     box("Metal1", 0, height - RAIL, WIDTH, height)
@@ -372,12 +497,13 @@ def rails(canvas, height, well):
         x += 0.5
 
     # ntap under vdd, well to the top edge
-    box("NWell", 0, well, WIDTH, height)
     box("Activ", 0.3, height - 0.66, WIDTH - 0.3, height - 0.24)
     x = 0.5
     while x < WIDTH - 0.4:
         cut("Cont", x, height - 0.45)
         x += 0.5
+    for bottom, top in wells:
+        box("NWell", 0, bottom, WIDTH, top)
 
 
 # ----------------------------------------------------------------------------
@@ -388,11 +514,28 @@ def draw(layout):
     cell = layout.create_cell("tdc_sampler")
     canvas = Canvas(layout, cell)
     band = latch(canvas)
-    height, well = strongarm(canvas, band)
-    rails(canvas, height, well)
-    y_pin = height - 0.2 if INPUT_LINES else INPUTS[0] + RISER - 0.2
+    inv = inverters(canvas, band)
+    nor = nor_latch(canvas, inv)
+    stage = input_stage(canvas, nor)
+    routes(canvas, nor, stage)
+    band["y_turn"] = inv["well"] + 0.56
+    clock(canvas, band, stage)
+
+    # empty row under the vdd rail: well clear of the tail's rail tap
+    height = stage["top"] + 1.16
+    rails(canvas, height, [(band["well"], inv["well"]), (nor["well"], stage["well"]),
+                           (height - 0.9, height)])
+
+    # input lines to the top edge, or the riser the core takes up to Metal4
+    y_input = INPUTS[0]
+    y_end = height if INPUT_LINES else y_input + RISER
+    for x in (X_INP, X_INN):
+        canvas.box("Metal2", x - 0.1, y_input - 0.145, x + 0.1, y_end)
+    y_pin = height - 0.2 if INPUT_LINES else y_input + RISER - 0.2
     canvas.label("Metal2", "inp", X_INP, y_pin)
     canvas.label("Metal2", "inn", X_INN, y_pin)
+
+    RAILS[:] = [("vdd", band["top"] - 0.3, band["top"])] + inv["rails"] + nor["rails"] + stage["rails"]
     return cell
 
 
