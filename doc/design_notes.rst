@@ -674,26 +674,44 @@ ff_hot     31.86 ps             36.87 ps             2.00
 The sampler is drawn by ``layout/tdc_sampler.py`` from the kit's PCells
 (``make build/gds/tdc_sampler.gds``). The script can also be imported, and
 its ``draw(layout)`` returns the cell, so that the core script can place
-18 copies under the line. The cell is 5.0 um wide and 13.335 um tall
-(66.7 um\ :sup:`2`), with its origin at the lower left corner. Every shape
-but the rails, wells and implants keeps 0.3 um from the side edges, and
-three copies abutted at the 5.0 um pitch pass the kit's DRC.
+18 copies under the line. The cell is 5.0 um wide and 20.775 um tall
+(103.9 um\ :sup:`2`), with its origin at the lower left corner. Every shape
+but the rails, wells and implants keeps 0.3 um from the side edges.
 
-The StrongARM is mirrored about x = 3.155 um, so that its inputs land where
-the line's tp and tn leave each slot. From the top down it holds the
-precharge devices, the cross-coupled PMOS, the regenerating NMOS and the
-input pair, and each input runs 5.9 um on Metal2 from the top edge to its
-gate contact above the pair. The regenerating NMOS and the cross-coupled
-PMOS of each side share one gate line, and the two sides cross over on
-Metal1 between them. The equalizer lies on its side in the centre, so that
-its drains reach their Metal2 on either side of the clk line. The tail and
-the two NAND gates of the latch sit in a band above the vss rail. The latch
-PMOS have a well of their own in that band, with an ntap fed from the vdd
-rail by a Metal1 strap along the left edge, because the 1.1 um left of the
-StrongARM could not hold the latch and its cross-coupling. The set_n and
-reset_n lines reach the latch on Metal2 at x = 0.83 and 1.30 um. Note that
-reset_n runs beside inp for 2.6 um at a 0.39 um gap, which the extraction
-of the core will show as coupling on tp.
+The cell is built as five rows between six rails, from the bottom up.
+
+=====  =================================  ===================================
+Row    Devices                            Rails, y (um)
+=====  =================================  ===================================
+1      NAND latch (XMQ*, XMB*)            vss 0.14 to 0.94, vdd 4.60 to 4.90
+2      inverter pair (XMIPS, XMINS,       vss 7.65 to 8.05
+       XMIPR, XMINR), PMOS below
+3      NOR latch (XMS*, XMR*)             vdd 12.50 to 12.90
+4      precharge, hold switches, input    vss 19.215 to 19.615
+       pair, tail, PMOS below
+5      none                               vdd 19.975 to 20.775
+=====  =================================  ===================================
+
+The NOR latch and the input stage are mirrored about x = 3.155 um, so that
+the inputs land where the line's tp and tn leave each slot. Each NOR has its
+drain input on the inner gate and its cross-coupled input on the outer gate,
+next to vdd in the PMOS stack. The two cross-couplings are poly jumpers, one
+under the NMOS and one over the PMOS, so that the clk line can rise between
+the NORs on Metal2. In the input stage each side has one Metal1 column for
+the drain (precharge, hold switch and pair, outer strips) and one for the
+tail (hold switch and pair, inner strips), and the tail bar joins the inner
+columns under the tail. Each input's gate contact is 3.99 um below the top
+edge. The inverter pair is one two-finger column on a shared source at the
+left of row 2, above the NAND inputs that it drives. Its 0.2 um PMOS fingers
+sit 0.03 and 0.09 um right of the NMOS ones, so the gate lines widen between
+the rows.
+
+The four inner rails (rows 1 to 4) run from edge to edge, so the copies
+join them into lines along the row. ``layout/tdc_core.py`` takes the vss
+rails to the vss strap past the last sampler and the vdd rails to a second
+strap 0.6 um further right, which meets the top rails' vdd line at y = 0.
+Links inside the cell would have to cross row 3, which the NOR columns
+fill from 1.64 to 4.67 um.
 
 The following table gives the ports. Each is a pin shape and a label on
 its metal.
@@ -701,37 +719,45 @@ its metal.
 =======  =======  ============  ===================================
 Port     Layer    x (um)        Edge
 =======  =======  ============  ===================================
-inp      Metal2   1.89          top
-inn      Metal2   4.42          top
+inp      Metal2   1.89          riser from y 16.64 to 17.385
+inn      Metal2   4.42          riser from y 16.64 to 17.385
 clk      Metal2   4.03          bottom
 q        Metal2   1.48          bottom
 qb       Metal2   3.01          bottom
 vss      Metal1   full width    bottom rail, y 0.14 to 0.94, ptap
-vdd      Metal1   full width    top rail, y 12.535 to 13.335, ntap
+vdd      Metal1   full width    top rail, y 19.975 to 20.775, ntap
 =======  =======  ============  ===================================
 
-The wells span y 9.875 um to the top edge (StrongARM PMOS) and y 3.46 to
-5.14 um (latch PMOS). No Metal3 or above is drawn.
-
-DRC and LVS were run by ``signoff run`` on a scratch configuration of kind
-analog that holds the sampler alone, with ``--only drc,lvs`` and one thread.
-The kit's deck found no error, and netgen matched the layout to
-``cells/tdc_sampler.spice``. A second scratch configuration with three
-copies abutted gave no DRC error. The following failures were met while
-drawing.
+No Metal3 or above is drawn. DRC and LVS were run on the whole core with
+``signoff run -j 1 signoff/tdc_core.toml --only drc,lvs``. The kit's deck
+found no error and netgen matched the core to its schematic, 27 devices in
+each sampler. A script of KLayout region checks on ``build/gds/tdc_core.gds``
+found no N+ area outside a well more than 20 um from a substrate tie (LU.b)
+and no wide-metal spacing short of 0.22 um on Metal1 or 0.24 um on Metal2
+to Metal4 (the only Metal2 wider than 0.39 um are the two straps, 0.6 um
+apart). The following failures were met while drawing.
 
 =====================================  ==========================================
 Failure                                Cause and fix
 =====================================  ==========================================
-DRC Cnt.e, Cnt.f, Gat.d at the tail    The clk contact sat under the tail
-                                       fingers. The gate bar moved 0.2 um lower
-                                       and the contact into it.
-DRC pSD.a and pSD.b                    The implants of the precharge devices and
-                                       the rotated equalizer left narrow gaps.
-                                       One pSD box now covers the PMOS rows.
-DRC NW.e                               The ntap under the vdd rail was 0.1 um
-                                       from the top of the well. It now ends
-                                       0.24 um inside.
+DRC pSD.b between the NOR PMOS         The two NOR columns stand 0.39 um apart,
+                                       and their implants left a 0.03 um gap.
+                                       One pSD box now covers both.
+DRC M1.d at the drain contacts         The Via1 landings on the contacts of the
+                                       NOR drain inputs were 0.063 um\ :sup:`2`.
+                                       Each now has a 0.34 by 0.3 um landing,
+                                       0.05 um higher, clear of the stack strip.
+DRC M1.b at five places                The drain columns ran 0.02 um past the
+                                       pair into the input contacts' spacing,
+                                       the tail columns started 0.02 um below
+                                       the hold switches, and the tail's clk
+                                       contact sat 0.15 um above its drain
+                                       strip. The columns now end on the PCell
+                                       strips and the contact sits 0.35 um above
+                                       the tail.
+DRC M1.b at the core's vdd strap       The vdd line past the last sampler ended
+                                       0.04 um under the line's vdd rail. It now
+                                       overlaps it.
 =====================================  ==========================================
 
 6. Crossings
