@@ -190,10 +190,11 @@ set num_threads=1
 *
 * A sampler whose decisions all fall on one side has that bound moved out by
 * reach, so a bracket that missed its flip still closes. The common bracket
-* is centred on the aperture times of the drawn core, -60 ps at ff_hot to
-* -80 ps at ss_cold: centred at -30 ps, one sampler at ss_cold ran out of
-* steps while it walked out to its flip.
-let center = -70e-12
+* is centred on the aperture times of the drawn core, about -65 ps at
+* ss_cold and -40 to -50 ps at tt and ff_hot with the two-stage sampler
+* (-60 to -80 ps with the former StrongARM): centred at -30 ps, one sampler
+* at ss_cold ran out of steps while it walked out to its flip.
+let center = -55e-12
 let width = 64e-12
 let common_steps = 3
 let nominal_width = 8e-12
@@ -203,12 +204,12 @@ let steps = 18
 let probe = 1150
 
 * The decision is read from the latch output q (high: the clock came after
-* the tap crossed) at the end of each run. The StrongARM's own nodes are not
-* ports of the drawn core, so they are not probed. A StrongARM that has not
-* resolved holds both NAND outputs high and would read as a late clock, so
-* runs end 1 ns after tap 15 crosses in the probe run, the time that every
-* latch is given to settle at ss_cold. A q within 0.2 V of mid-supply at the
-* end counts as undecided.
+* the tap crossed) at the end of each run. The sampler's own nodes are not
+* ports of the drawn core, so they are not probed. A sampler whose latch has
+* not resolved leaves its NAND latch between states, so runs end 1 ns after
+* tap 15 crosses in the probe run, the time that every latch is given to
+* settle at ss_cold. A q within 0.2 V of mid-supply at the end counts as
+* undecided.
 let margin = 1.0e-9
 let decided = 0.2
 

@@ -14,8 +14,8 @@
 .param iref=20u
 .param tper={1e-6/fs_mhz}
 .param step=2p
-.param dtlo=-396p
-.param dthi=408p
+.param dtlo=-380p
+.param dthi=424p
 .param nramp={floor((dthi-dtlo)/step+0.5)+1}
 .param njump=20
 .param jlo=-360p

@@ -46,15 +46,17 @@ def defaults(text):
 
 # Ramp span of each corner: code edges 1 to 15 of the drawn core with about
 # 2.6 LSB to spare at each end, from the whole-converter ramps at tt and
-# ff_hot and from the model and the top edge of a ramp at ss_cold. The
-# ramp's 20 ps largest step puts its edges up to 0.35 LSB later than the
-# model's at ss_cold, where 2.3 LSB from the model left 1.95. The deck's own
-# dtlo and dthi hold the union, for a corner not listed here, and a span that
-# the sign-off run sets stands over both.
+# ff_hot and from the model and the top edge of a ramp at ss_cold, moved
+# 16 ps later for the two-stage sampler, whose edges lie 10 to 20 ps later
+# (ramp at tt in 20 ps steps, model at ss_cold). The ramp's 20 ps largest
+# step puts its edges up to 0.35 LSB later than the model's at ss_cold,
+# where 2.3 LSB from the model left 1.95. The deck's own dtlo and dthi hold
+# the union, for a corner not listed here, and a span that the sign-off run
+# sets stands over both.
 SPANS = {
-    "tt":      ("-286p", "408p"),
-    "ss_cold": ("-396p", "372p"),
-    "ff_hot":  ("-240p", "396p"),
+    "tt":      ("-270p", "424p"),
+    "ss_cold": ("-380p", "388p"),
+    "ff_hot":  ("-224p", "412p"),
 }
 
 

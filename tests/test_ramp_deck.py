@@ -113,7 +113,7 @@ def test_unknown_corner_keeps_the_deck_span(monkeypatch):
     clear_signoff(monkeypatch)
     monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
     values, _ = rampbench.settings(DECK.read_text())
-    assert (values["dtlo"], values["dthi"]) == ("-396p", "408p")
+    assert (values["dtlo"], values["dthi"]) == ("-380p", "424p")
 
 
 def test_fast_rate_takes_the_coarser_step(monkeypatch):
