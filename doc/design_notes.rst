@@ -760,24 +760,28 @@ DRC M1.b at the core's vdd strap       The vdd line past the last sampler ended
                                        overlaps it.
 =====================================  ==========================================
 
-The extracted core with this sampler was run once through ``dline`` at
-ss_cold and its two slow-hot variants (``signoff sim -j 1 signoff/tdc.toml
-dline --corner ss_cold``, input buffer as schematic). The following table
-gives the fine LSB that it printed, against 43.2 ps at 105 C and 1.08 V with
-the StrongARM sampler.
+The whole configuration was then run (``signoff run -j 1
+signoff/tdc_core.toml``). It ended OPEN, with every check passed but the
+tap_wiring row, which is on the pending list. The following table gives the
+fine LSB of the extracted core that it printed, with the slow-hot case at
+1.32 V from ``signoff sim -j 1 signoff/tdc.toml dline --corner ss_cold``
+(input buffer as schematic). With the StrongARM sampler the ss_hot figure
+was 43.2 ps.
 
 =====================  ==========
-Condition              Fine LSB
+Corner                 Fine LSB
 =====================  ==========
+tt                     35.55 ps
 ss_cold                38.56 ps
-ss, 105 C, 1.08 V      42.64 ps
+ff_hot                 32.53 ps
+ss_hot (1.08 V)        42.64 ps
 ss, 105 C, 1.32 V      39.21 ps
 =====================  ==========
 
-The same extraction gave a tap wiring of 4.52 fF on tp and 3.94 fF on tn,
-partner coupling (0.45 fF) counted twice, and 0.041 fF of spread over the
-taps of one side (``signoff sim -j 1 signoff/tdc_core.toml tapcap``). The
-spread row is met, and the tap_wiring row (1 fF) is missed.
+The same extraction gives a tap wiring of 4.52 fF on tp and 3.94 fF on tn,
+partner coupling (0.45 fF) counted twice, against 4.8 and 4.2 fF with the
+StrongARM sampler, and 0.041 fF of spread over the taps of one side. The
+spread row is met and the tap_wiring row (1 fF) is still missed.
 
 6. Crossings
 ============

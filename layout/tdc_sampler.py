@@ -333,6 +333,9 @@ def nor_latch(canvas, band):
     via_p, via_n = x_drain_p - 0.02, x_drain_n + 0.02
     via(via_p, y_drain, wide=False)
     via(via_n, y_drain, wide=False)
+
+    # Each landing is widened to 0.34 um to reach the Metal1 minimum area,
+    # since the stack strip below and the output strip beside leave no height.
     for x in (via_n - 0.12, mirror(via_n - 0.12) - 0.34):
         box("Metal1", x, y_drain - 0.15, x + 0.34, y_drain + 0.15)
 
