@@ -16,10 +16,11 @@ the fine range and about 60 ps in the coarse range, and section 4 gives the
 measured LSB at each corner.
 
 START runs down a differential line of current-steering delay cells. STOP
-fans out through a balanced inverter tree and clocks one StrongARM sense
-amplifier on each of the 16 taps. Each sampler compares the two sides of
-its tap, so it resolves their crossing, and a NAND set-reset latch holds
-the decision. The encoder captures the 16 bits on the falling edge of CLK,
+fans out through a balanced inverter tree and clocks one two-stage sampler
+on each of the 16 taps. Each sampler compares the two sides of its tap, so
+it resolves their crossing: a clocked input pair discharges two precharged
+drains, the first drain to fall sets a cross-coupled NOR latch powered from
+the rails, and a NAND set-reset latch holds the decision. The encoder captures the 16 bits on the falling edge of CLK,
 removes single bubbles by a majority of three, decodes the first zero and
 registers the code on the rising edge. The range pin switches whole PMOS
 units of the bias diode, so the range ratio is a ratio of device counts.
@@ -371,7 +372,7 @@ Power      7.37 mW   5.98 mW   9.07 mW   extracted
 =========  ========  ========  ========  ==========
 
 The delay line's cells draw their load current at all times, while the
-StrongARM samplers, the STOP tree and the input buffers draw current at the
+samplers, the STOP tree and the input buffers draw current at the
 clock edges. The split between them was not measured. The bias gives 240 uA into its
 diode (twelve times iref), which the locked fine LSB at ss, 1.08 V, 105 C
 needs with the drawn tap wiring (design notes, section 10.4); it leaves

@@ -709,7 +709,8 @@ ff_hot     31.86 ps             36.87 ps             2.00
 ------------------
 
 The sampler is drawn by ``layout/tdc_sampler.py`` from the kit's PCells
-(``make build/gds/tdc_sampler.gds``). The script can also be imported, and
+(run alone, ``klayout -zz -r layout/tdc_sampler.py`` with the kit's
+``KLAYOUT_PATH`` writes ``build/gds/tdc_sampler.gds``). The script can also be imported, and
 its ``draw(layout)`` returns the cell, so that the core script can place
 18 copies under the line. The cell is 5.0 um wide and 20.775 um tall
 (103.9 um\ :sup:`2`), with its origin at the lower left corner. Every shape

@@ -16,9 +16,10 @@ extracted netlist.
 
 A START edge runs down a differential line of current-steering delay cells.
 A STOP edge fans out through a balanced inverter tree and clocks one
-StrongARM sense amplifier on each tap. Each sampler compares the two sides of
-its tap, so it resolves their crossing, and a NAND set-reset latch holds the
-decision. The encoder captures the 16 latched bits, removes single bubbles
+two-stage sampler on each tap. Each sampler compares the two sides of its
+tap, so it resolves their crossing: a clocked input pair discharges two
+precharged drains, the first drain to fall sets a cross-coupled NOR latch
+powered from the rails, and a NAND set-reset latch holds the decision. The encoder captures the 16 latched bits, removes single bubbles
 and registers the 4-bit code on the bench clock CLK.
 
 ```
