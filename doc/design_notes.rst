@@ -610,6 +610,43 @@ the agree bench, the longest of them, started only at 48 minutes, after
 the nine model samples, and ended the spec check. More slots for the
 second half of the run is the next lever.
 
+The two-stage sampler (section 10.6) adds nine devices to each of the 18
+samplers, 162 in the core, and its CPU per conversion was not measured on
+a short ramp before the next whole run; a scratch ramp at tt in 20 ps
+steps was run for its code edges only. The whole ``.ci/run`` of revision
+7aeb866, named ci-7aeb866 in the datasheet, then ran on a clean clone
+with an empty HOME and nothing else on the machine. Its times are given in
+the following table, from the start of the spec check.
+
+===============================================  ======================================
+Check or run                                     Time
+===============================================  ======================================
+set-up, RTL, layout, pytest, encoder test        about 2 min
+tdc_core: DRC, LVS, extraction, dline at four    39 / 2 / 2 s, spec check 807 s,
+ corners, tapcap, rules, dropped-dummy fault      faults 10 s, alongside
+tdc: ramps tt / ss_cold / ff_hot, 250 MS/s       2002 / 2042 / 1910 s, from 0 s
+ ramps tt / ss_cold / ff_hot, 500 MS/s           1056 / 900 / 446 s, one after another
+ dline tt / ss_cold / ff_hot                     140 to 148 s, from 33 min
+ model, 9 samples                                374 to 823 s each, 35 to 64 min
+ agree (block decks beside a 12-segment ramp)    1505 s, from 51 min
+ encoder / flow                                  4 / 126 s
+ ramp early STOP, tt / ss_cold                   616 / 546 s
+ dline ss, 105 C, 1.08 / 1.32 V                  337 / 340 s
+ settle tt / ss_cold                             345 / 328 s
+ model, nominal at tt (dnl_nominal_model)        422 s, from 72 min
+tdc: spec check                                  4740 s
+tdc: faults (range pin, driver slip, majority)  418 s
+whole ``.ci/run``                                5179 s (86.3 min)
+===============================================  ======================================
+
+The ramps ran at 9.5 to 10.4 s of CPU a conversion at 250 MS/s and 8.1 to
+9.2 s at 500 MS/s, about 30 % more than with the StrongARM. The whole run
+took 86 minutes, within the 120 minute CI limit and above the 80 minute
+aim. The agree bench started at 51 minutes, after the nine model samples,
+and ended at 76 minutes, and the nominal model at tt ended the spec check.
+More slots after the ramps, so that the agree bench starts with them, is
+the next lever, together with a second stage of fewer devices.
+
 5. Drawn core
 =============
 
@@ -1992,14 +2029,22 @@ LSB (``signoff sim -j 1 signoff/tdc.toml dline --corner ss_cold
 --schematic``) is 38.03 ps at 1.08 V and 34.23 ps at 1.32 V, against 38.05
 and 34.25 ps with the former cell.
 
-Open. The layout (``layout/tdc_sampler.py``) still draws the StrongARM, so
-the drawn core does not match its schematic. ``signoff run
-signoff/tdc_core.toml --only drc,lvs`` passes DRC and fails LVS (233 NMOS
-in the layout against 341 in the schematic), and the extracted figures wait
-for the new drawing. The new cell holds 27 devices against 18, so the
-sampler is expected to grow in height. The second stage needs a faster
-regeneration at ss_cold to remove the last undecided runs and the
-non-monotonic decisions, and the offsets of sample 1 need a cause.
+Drawn. The two-stage sampler was then drawn (section 5.4), and the core
+passes DRC and LVS with it. In sign-off run ci-7aeb866 (extracted core,
+three mismatch samples a corner) the model bench gave a fine-range DNL at
+3 sigma of 0.333 to 0.477 LSB at ss_cold, against 1.16 to 1.41 LSB with
+the StrongARM in run ci-f6180d2, so the specification's row is met at every
+corner (table in the datasheet, section 5). The sampler deck still counted
+26 to 48 undecided runs a sample at ss_cold and none at tt, all within a
+fraction of a ps of a flip, where the second stage regenerates slowly. The
+whole-converter ramp at ss_cold gave a worst DNL of 0.077 LSB, against
+0.158 LSB with the StrongARM, and 8 of 20 jump errors at 500 MS/s against
+19. The aperture sigma is 0.050 to 0.085 LSB at ss_cold and 0.027 to
+0.050 LSB at tt (offset sigma 31 to 53 mV and 26 to 49 mV), so the own
+row mismatch_aperture stays missed at every corner. Open: a faster second
+stage at ss_cold, the cause of the large offsets of some samplers, and the
+effect on offset of the two cross-couplings, which are drawn as poly
+jumpers of unequal length.
 
 10.7 Model edges at the shorter LSB
 -----------------------------------
@@ -2039,7 +2084,10 @@ Worst edge (edge 15)         9.70 ps          6.50 ps
 Worst edge in LSB            0.267 LSB        0.179 LSB
 ===========================  ===============  ===============
 
-The row is met with 0.07 LSB to spare. Edge 15 still lies 3.7 ps beyond
+The row is met with 0.07 LSB to spare. With the two-stage sampler
+(section 10.6) sign-off run ci-7aeb866 gave a worst edge of 3.1 ps
+(0.088 LSB, edge 6), an offset error of -0.9 ps and a shape error of
+0.061 LSB. Edge 15 still lies 3.7 ps beyond
 the others (0.18 LSB against 0.07 to 0.11 LSB), which points at the last
 cell or the last leaf, where the line's end dummy and the tree's outer
 leaf differ from the rest. The nominal model's DNL at tt (``signoff sim

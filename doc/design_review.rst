@@ -87,9 +87,10 @@ the item stands in ``signoff/pending``.
        samples (benches ``mm_line``, ``mm_tree``, ``mm_sampler``). On the
        redesigned core the cell and skew shares are met at every corner and
        the aperture share is missed at every corner (listed). The model
-       bench puts the sigmas together; its row dnl_3sigma_model is met at tt
-       and ff_hot and missed at ss_cold, 1.41 LSB in run ci-f6180d2 (design
-       notes, section 10.6).
+       bench puts the sigmas together; its row dnl_3sigma_model is met at
+       every corner with the two-stage sampler, 0.27 / 0.48 / 0.29 LSB at
+       tt / ss_cold / ff_hot in run ci-7aeb866, against 1.41 LSB at ss_cold
+       with the StrongARM in run ci-f6180d2 (design notes, section 10.6).
    * - R7
      - Leaves that share a tree driver are correlated, so a model of
        independent leaves underestimates code 7.
@@ -316,10 +317,11 @@ the item stands in ``signoff/pending``.
      - Claim corrected. The sampler is resized against the redesigned
        slope, for about 10 mV input-referred, which the aperture share needs
        at 12 mV/ps and a 33 ps LSB.
-     - Own row mismatch_aperture at every corner, missed: 0.041, 0.309 and
-       0.035 LSB in run ci-f6180d2. The sampler deck prints the
-       input-referred offset in mV in its log (37 to 43 mV at tt and
-       ff_hot); the model bench does not print it as a figure yet.
+     - Own row mismatch_aperture at every corner, missed: 0.050, 0.085 and
+       0.035 LSB in run ci-7aeb866 with the two-stage sampler (0.041, 0.309
+       and 0.035 LSB with the StrongARM in run ci-f6180d2). The sampler deck
+       prints the input-referred offset in mV in its log (26 to 53 mV at
+       every corner); the model bench does not print it as a figure yet.
    * - R20
      - A loop bench with no timescale of its own, compiled in the documented
        order, took the encoder's 1ps/1ps, so a DCO's half-periods rounded to
@@ -414,7 +416,8 @@ the item stands in ``signoff/pending``.
        the difference becomes a model parameter.
      - ``agree`` at tt on the new core (row model_edges), printing the worst
        edge error and the offset error in ps and in LSB: 6.5 ps (0.179 LSB)
-       and -3.2 ps in run ci-f6180d2, with the delay of the fired samplers
+       and -3.2 ps in run ci-f6180d2, 3.1 ps (0.088 LSB) and -0.9 ps in run
+       ci-7aeb866 with the two-stage sampler, with the delay of the fired samplers
        on their taps in the model's aperture (design notes, section 10.7).
        The model's offset at tt lies 4 ps from that of the 2 ps ramp at its
        20 ps largest step.
@@ -463,5 +466,5 @@ the item stands in ``signoff/pending``.
        the longest runs do not finish together.
      - CPU per conversion at tt and ss_cold (12.7 and 11.8 s, short ramps
        on the extracted core) and per-check times of the whole runs
-       ci-52cf343 and ci-f6180d2, in the design notes (sections 4.3, 4.4
+       ci-52cf343, ci-f6180d2 and ci-7aeb866, in the design notes (sections 4.3, 4.4
        and 10.4).

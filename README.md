@@ -100,67 +100,70 @@ in Icarus. The sign-off
 command labels such rows 'on the schematic', because not every block is
 extracted. Model figures come from the real-number model set from such
 transistor runs at the same corner. Every figure below was taken by the
-whole sign-off run ci-f6180d2, which `.ci/run` made on a clean clone of
-revision f6180d2 (`make signoff`, signoff 1.6c), in the bench named in the
+whole sign-off run ci-7aeb866, which `.ci/run` made on a clean clone of
+revision 7aeb866 (`make signoff`, signoff 1.6c), in the bench named in the
 second column. The ramp is fine range at 250 MS/s unless the row says
 otherwise, and ss_hot is ss, 1.08 V, 105 C.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot | ss_hot | Source |
 |---|---|---|---|---|---|---|---|
 | Missing codes and reversals | ramp | 0 | 0 | 0 | 0 | | extracted |
-| Worst \|DNL\| | ramp | 0.5 LSB | 0.067 | 0.158 | 0.095 | | extracted |
-| LSB from the code edges | ramp | | 36.4 ps | 39.7 ps | 33.1 ps | | extracted |
-| Offset t0, fine | ramp | | -227 ps | -321 ps | -186 ps | | extracted |
-| Supply power | ramp | 8 mW at tt | 7.37 mW | 5.98 mW | 9.07 mW | | extracted |
+| Worst \|DNL\| | ramp | 0.5 LSB | 0.060 | 0.077 | 0.140 | | extracted |
+| LSB from the code edges | ramp | | 35.9 ps | 39.0 ps | 32.6 ps | | extracted |
+| Offset t0, fine | ramp | | -215 ps | -314 ps | -166 ps | | extracted |
+| Supply power | ramp | 8 mW at tt | 7.39 mW | 6.01 mW | 9.09 mW | | extracted |
 | Jump codes that differ from the ramp (own) | ramp | 0 | 0 | 0 | 0 | | extracted |
 | Missing codes and reversals, 500 MS/s (stretch) | ramp | 0 | **no figure** | **no figure** | 0 | | extracted |
-| Jump codes that differ, 500 MS/s (stretch) | ramp | 0 | **4** | **19** | 0 | | extracted |
+| Jump codes that differ, 500 MS/s (stretch) | ramp | 0 | **4** | **8** | 0 | | extracted |
 | Nonzero codes, STOP 1.7 to 0.9 ns early, coarse (own) | ramp | 0 | 0 | 0 | not run | | extracted |
-| Fine LSB, tap-to-tap | dline | 20 to 45 ps | 36.1 ps | 39.1 ps | 33.0 ps | 43.2 ps | extracted |
-| Coarse LSB, tap-to-tap | dline | | 72.9 ps | 78.0 ps | 66.5 ps | 85.9 ps | extracted |
-| Coarse-to-fine ratio | dline | 1.8 to 2.2 | 2.02 | 2.00 | 2.01 | 1.99 | extracted |
-| Worst \|INL\| of the tap delays (stretch) | dline | 0.3 LSB | 0.013 | 0.057 | 0.035 | 0.044 | extracted |
-| Tap crossing, fraction of the supply (own) | dline | 0.35 to 0.65 | **0.66 to 0.68** | **0.74 to 0.82** | **0.56 to 0.65** | **0.73 to 0.80** | extracted |
-| Smallest tap slope at the crossing (own) | dline | 12 mV/ps | 26.8 | 15.1 | 35.3 | 13.1 | extracted |
-| Fixed part of the fine delay (own) | dline | 0.25 | **0.54** | **0.54** | **0.56** | **0.57** | extracted |
+| Fine LSB, tap-to-tap | dline | 20 to 45 ps | 35.5 ps | 38.6 ps | 32.5 ps | 42.6 ps | extracted |
+| Coarse LSB, tap-to-tap | dline | | 71.7 ps | 76.8 ps | 65.4 ps | 84.5 ps | extracted |
+| Coarse-to-fine ratio | dline | 1.8 to 2.2 | 2.02 | 1.99 | 2.01 | 1.98 | extracted |
+| Worst \|INL\| of the tap delays (stretch) | dline | 0.3 LSB | 0.013 | 0.057 | 0.034 | 0.045 | extracted |
+| Tap crossing, fraction of the supply (own) | dline | 0.35 to 0.65 | **0.66 to 0.68** | **0.74 to 0.82** | **0.56 to 0.65** | **0.73 to 0.81** | extracted |
+| Smallest tap slope at the crossing (own) | dline | 12 mV/ps | 27.5 | 14.8 | 35.9 | 13.2 | extracted |
+| Fixed part of the fine delay (own) | dline | 0.25 | **0.54** | **0.55** | **0.56** | **0.57** | extracted |
 | Conversions to settle after a range step (own) | settle | 10 | 1 | 1 | | | extracted |
-| Tap wiring, largest tap side (own) | tapcap | 1.0 fF | **4.78 fF** | | | | extracted |
-| Fine-range DNL at 3 sigma, worst of 3 samples | model | 0.7 LSB | 0.230 | **1.411** | 0.266 | | model |
-| Nominal model DNL (own) | model | 0.2 LSB | 0.034 | | | | model |
-| Cell delay mismatch sigma (own) | model | 0.065 LSB | 0.020 | 0.044 | 0.016 | | extracted |
-| STOP leaf skew sigma (own) | model | 0.04 LSB | 0.029 | 0.035 | 0.028 | | schematic |
-| Sampler aperture sigma (own) | model | 0.025 LSB | **0.041** | **0.309** | **0.035** | | extracted |
-| Model code edges against the transistors | agree | 0.25 LSB | 0.179 (6.5 ps) | | | | model |
+| Tap wiring, largest tap side (own) | tapcap | 1.0 fF | **4.52 fF** | | | | extracted |
+| Fine-range DNL at 3 sigma, worst of 3 samples | model | 0.7 LSB | 0.266 | 0.477 | 0.290 | | model |
+| Nominal model DNL (own) | model | 0.2 LSB | 0.046 | | | | model |
+| Cell delay mismatch sigma (own) | model | 0.065 LSB | 0.018 | 0.053 | 0.017 | | extracted |
+| STOP leaf skew sigma (own) | model | 0.04 LSB | 0.027 | 0.032 | 0.028 | | schematic |
+| Sampler aperture sigma (own) | model | 0.025 LSB | **0.050** | **0.085** | **0.035** | | extracted |
+| Model code edges against the transistors | agree | 0.25 LSB | 0.088 (3.1 ps) | | | | model |
 | Failed checks of the encoder bench | encoder | 0 | 0 | | | | RTL |
 | Unknown output bits after reset | encoder | 0 | 0 | | | | RTL |
 | Routing violations, setup and hold slack | flow | 0, 0, 0 | 0, 0.524 ns, 0.183 ns (worst of slow and fast) | | | | flow |
 
 The ss_hot column comes from the core's own configuration
 (`signoff/tdc_core.toml`); the slow-hot own rows of `signoff/tdc.toml`
-give the same fine LSB and ratio at 1.08 V, and 39.8 ps and 1.98 at 1.32 V. Figures in bold
-are unmet and listed in `signoff/pending` with their cause and attempts.
-The redesigned cell meets the locked fine LSB and ratio at all four
-corners, 43.2 ps at ss_hot, but its taps still cross at 0.56 to 0.82 of the
-supply, and the drawn tap wiring is 4.8 fF a side against 1.0 fF, so the
-bias gives 240 uA and the fine LSB at tt is 36.1 ps, above the design centre
-of 30 +- 4 ps. The specification's row dnl_3sigma_model is missed at
-ss_cold (1.16 to 1.41 LSB against 0.7) and listed: at ss_cold the falling
-tap turns the StrongARM's input device off before the latch has resolved,
-so a sampler near its flip hangs with neither output at a logic level
-(design notes, section 10.6). The model's code
-edges lie within 6.5 ps (0.179 LSB) of the transistors at tt, once the
-model's aperture holds the delay that the samplers, fired at once, add to
-their taps. `signoff run signoff/tdc.toml` and the core's own run both end
-with SIGNOFF OPEN, with every unmet row listed; the core's run meets DRC,
-LVS and the locked fine LSB, with only the own tap-wiring row listed. At
+give the same fine LSB and ratio at 1.08 V, and 39.2 ps and 1.98 at 1.32 V.
+Figures in bold are unmet and listed in `signoff/pending` with their cause
+and attempts. The redesigned cell meets the locked fine LSB and ratio at
+all four corners, 42.6 ps at ss_hot, but its taps still cross at 0.56 to
+0.82 of the supply, and the drawn tap wiring is 4.5 fF a side against
+1.0 fF, so the bias gives 240 uA and the fine LSB at tt is 35.5 ps, above
+the design centre of 30 +- 4 ps. The samplers are two-stage: a clocked
+input pair discharges two precharged drains into a cross-coupled NOR latch
+powered from the rails. The former StrongARM missed the specification's
+row dnl_3sigma_model at ss_cold (1.16 to 1.41 LSB against 0.7), because
+the falling tap turned its input device off before the latch had resolved
+(design notes, section 10.6); the two-stage sampler meets it at every
+corner (0.33 to 0.48 LSB at ss_cold). The model's code edges lie within
+3.1 ps (0.088 LSB) of the transistors at tt, with an offset error of
+-0.9 ps, once the model's aperture holds the
+delay that the samplers, fired at once, add to their taps.
+`signoff run signoff/tdc.toml` and the core's own run both end with
+SIGNOFF OPEN, with every unmet row listed; the core's run meets DRC, LVS
+and the locked fine LSB, with only the own tap-wiring row listed. At
 500 MS/s the jumps read stale codes at tt and ss_cold, where the STOP path
 and the sampler decision end after the capture edge at T/2 = 1 ns. Of the
 four planted faults, the dropped dummy fails LVS of the core, the slipped
-tree driver takes the nominal model's DNL to 1.97 LSB, the shifted majority
+tree driver takes the nominal model's DNL to 1.99 LSB, the shifted majority
 window gives 32 encoder bench failures, and the range pin on 13 units takes
-the ratio to 1.13. The whole `.ci/run` took 71 minutes on a machine shared
-with two design runs, against the 60 minute aim; the design notes, section
-4.4, give the cost of each part of the run.
+the ratio to 1.13. The whole `.ci/run` took 86 minutes, against
+the 60 minute aim; the design notes, section 4.4, give the cost of each
+part of the run.
 
 ## 3. Use
 
