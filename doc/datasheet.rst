@@ -200,10 +200,12 @@ supply. The model's code edges lie within 3.1 ps (0.088 LSB, edge 6) of
 the agree bench's own ramp at tt, which runs in 4 ps steps at a 2 ps
 largest time step, with an offset error of -0.9 ps.
 The jump rows convert 20 large jumps both ways after the ramp, each checked
-against the code that the ramp's edges give for its dt. At ss_cold the
-codes alternate in width by about 0.2 LSB from tap to tap, because the
-extracted wiring of tp is 0.6 fF larger than that of tn and the two sides
-take turns to rise.
+against the code that the ramp's edges give for its dt. The codes
+alternate slightly in width from tap to tap (up to 0.08 LSB at ss_cold),
+because the extracted wiring of tp is 0.6 fF larger than that of tn and
+the two sides take turns to rise; with the former StrongARM sampler the
+alternation reached 0.16 LSB at ss_cold. At ff_hot the worst code is code 1
+(-0.14 LSB), next to the first cell.
 
 4.3 Delay line of the drawn core
 --------------------------------
