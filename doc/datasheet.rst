@@ -352,7 +352,8 @@ three times at ss_cold. With the former StrongARM sampler the DNL at
 3 sigma was 1.16 to 1.41 LSB at ss_cold (run ci-f6180d2), because the
 falling tap turned its input device off before the latch had resolved
 (design notes, section 10.6). The sampler deck still counts 26 to 48
-undecided runs a sample at ss_cold, all at a flip. The model's aperture
+undecided runs a sample at ss_cold; those inspected on the schematic lay
+within 0.1 ps of a flip. The model's aperture
 includes the delay that the samplers, fired at once, add to their taps,
 which the sampler deck's nominal pass measures.
 

@@ -2035,8 +2035,9 @@ three mismatch samples a corner) the model bench gave a fine-range DNL at
 3 sigma of 0.333 to 0.477 LSB at ss_cold, against 1.16 to 1.41 LSB with
 the StrongARM in run ci-f6180d2, so the specification's row is met at every
 corner (table in the datasheet, section 5). The sampler deck still counted
-26 to 48 undecided runs a sample at ss_cold and none at tt, all within a
-fraction of a ps of a flip, where the second stage regenerates slowly. The
+26 to 48 undecided runs a sample at ss_cold and none at tt; the ones
+inspected on the schematic lay within 0.1 ps of a flip, where the second
+stage regenerates slowly, and those of this run were not inspected. The
 whole-converter ramp at ss_cold gave a worst DNL of 0.077 LSB, against
 0.158 LSB with the StrongARM, and 8 of 20 jump errors at 500 MS/s against
 19. The aperture sigma is 0.050 to 0.085 LSB at ss_cold and 0.027 to
