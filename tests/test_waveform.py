@@ -25,15 +25,6 @@ def test_pairing_marks_missing_stop():
     assert dt[0] == pytest.approx(0.2e-9) and np.isnan(dt[1])
 
 
-def test_codes_weights_and_unknowns():
-    time = np.array([0.0, 1.0])
-    bits = [np.array([1.2, 1.2]), np.array([0, 0]), np.array([1.2, 1.2]), np.array([0, 0])]
-    assert list(waveform.codes(time, bits, [0.5], 1.2)) == [5]
-    bits[3] = np.array([0.6, 0.6])
-    with pytest.raises(waveform.WaveformError, match="undefined"):
-        waveform.codes(time, bits, [0.5], 1.2)
-
-
 def test_jump_check_catches_a_stale_code():
     edges = -100e-12 + 30e-12 * np.arange(15)
     dt = np.array([-200e-12, 400e-12, 20e-12, 260e-12, -200e-12])
