@@ -204,17 +204,23 @@ def delay_cell(name):
     box("Metal1", c - 0.145, TAIL_TOP + 0.2, c + 0.145, TAIL_TOP + 0.9)
     stack(c, Y_VBN)
 
-    # taps: Metal2 from each tap via up to its jump track, and a stack to
-    # Metal4, which runs down over the loads to the sampler. Metal4 keeps
-    # the long run away from the rails and devices below.
+    # taps: Metal2 from each tap via up to its jump track. The sampler run
+    # leaves from the lower end of a load drain strip (s[2] for tp, whose
+    # centre is 0.03 um from the run, s[6] for tn), through a stack to
+    # Metal4, so that the run no longer crosses the 3 um load band; that took
+    # 0.2 fF a side off the extracted wiring (design notes, section 10.4).
     y_tp, y_tn = Y_PAIR + 0.5, LOAD_TOP + 0.28
     box("Metal2", c - 0.71, y_tp - 0.145, c - 0.51, Y_P + 0.145)
     box("Metal2", s[6] - 0.1, y_tn - 0.145, s[6] + 0.1, Y_N + 0.145)
     if name not in ("DL", "D16"):
         index = int(name[1:])
-        for x, y, tap in ((c - 0.61, y_tp, f"tp{index}"), (s[6], y_tn, f"tn{index}")):
-            upper_stack(x, y)
-            box("Metal4", x - 0.1, 0, x + 0.1, y + 0.25)
+        y_low = Y_LOAD + 0.35
+        for x, tap in ((c - 0.61, f"tp{index}"), (s[6], f"tn{index}")):
+            box("Metal1", x - 0.145, y_low - 0.2, x + 0.145, y_low + 0.2)
+            cut("Via1", x, y_low)
+            box("Metal2", x - 0.145, y_low - 0.25, x + 0.145, y_low + 0.25)
+            upper_stack(x, y_low)
+            box("Metal4", x - 0.1, 0, x + 0.1, y_low + 0.25)
             label("Metal4", tap, x, 0.1)
 
     # jumps to the next cell's gates; DL feeds nothing, D16 has no next
