@@ -1756,6 +1756,8 @@ Attempt                                         Wiring, tp  Fine LSB   Ratio    
 5. 2 with units of 2.5 um and 220 uA            4.58        44.8       2.13     14.9
 6. 2 with 240 uA (chosen)                       4.78        43.2       1.99     13.1
 7. 5 with 240 uA                                4.58        42.8       2.14     14.5
+8. 6 with the run leaving from the lower end    4.28        42.0       1.98     13.2
+   of a load drain strip (chosen)
 ==============================================  ==========  =========  =======  ==========
 
 Fix. The taps run down on Metal4, the sampler input pair stays at
@@ -1774,6 +1776,47 @@ The same short ramps (``signoff sim signoff/tdc.toml ramp`` with the span
 and rate set by ``--at``) took 12.7 s of CPU a conversion at tt and 11.8 s
 at ss_cold on the extracted core, against 9.9 to 11.2 s with the former
 extracted line.
+
+Where the wiring lies. With the two-stage sampler the extraction gave
+4.52 fF (tp) and 3.94 fF (tn) a tap side (run ci-7aeb866). Three scratch
+extractions of tap 8 took parts away to see what each costs: without the
+samplers (the Metal4 runs still drawn down to their pins) 4.12 and 3.55 fF,
+and without the samplers and the Metal4 runs (the taps labelled on their
+upper stacks) 3.19 and 2.67 fF. So the samplers' own wiring costs about
+0.4 fF a side, the Metal4 runs about 0.9 fF, most of it as coupling to the
+partner and to the previous tap's complement, whose runs lie 2.5 um away on
+each side, and the rest, about 3.2 fF (tp) and 2.7 fF (tn), lies in the
+cell: the load drain strips beside the vdd strips of the 3 um fingers
+(0.87 fF to vdd), the pair's drain and tail strips (0.26 fF to the tail),
+the gate landings of the next cell, where tp(k) and tn(k) cross (0.23 fF
+partner coupling, counted twice) and tn(k-1) meets the drain of its own
+pair (0.34 fF), and 0.59 fF to the substrate. The in-cell part alone is
+three times the row's 1.0 fF; each of its terms follows from the device
+sizes that the headroom of section 10.3 asks for, so the row stays out of
+reach at this pitch and is listed with its best figure.
+
+Attempt 8 takes the sampler run from the lower end of a load drain strip
+(the strip under the run for tp, the outer strip for tn) instead of from
+the tap vias above the loads, so that the Metal4 run no longer crosses
+the 3 um load band. Two other scratch extractions were worse: the jumps
+on Metal5 instead of Metal3 (5.03 fF, the extra via stacks couple to the
+neighbouring taps) and the runs on Metal5 from the lower strip end
+(4.36 fF). Attempt 8 passed DRC and LVS and gave 4.28 fF (tp) and 3.75 fF
+(tn), a fine LSB of 35.0 ps at tt (coarse 70.5 ps, ratio 2.01) and
+42.0 ps at ss, 1.08 V, 105 C (``signoff sim signoff/tdc_core.toml dline``,
+extracted), against 35.5 and 42.6 ps before.
+
+Design centre. The fine LSB at tt is 35.0 ps against the centre's
+30 +- 4 ps. A further 1 ps needs about 0.45 fF less a side, which the
+terms above do not give, or about 9 % more line current (the LSB follows
+about the square root of 1/IREF, section 10.2). At tt the core and the
+input buffer draw 5.61 mA before START (scratch copy of the dline deck
+with the supply current measured at 0.45 ns, extracted), 6.7 mW of the
+7.4 mW that the ramp measures, and the line and its bias carry about
+4.7 mA of it (18 cells at 240 uA and the bias branches). Nine per cent
+more takes the ramp's power to about 7.9 mW against the locked 8 mW, and
+the power aim is 6 mW, so the current stays at 240 uA and the centre is
+listed as not reached with its best figure.
 
 10.5 Ramp span of each corner
 -----------------------------
