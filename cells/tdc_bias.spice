@@ -11,7 +11,7 @@
 
 * reference from iref, 20 uA in
 XMREF  iref iref vss  vss sg13_lv_nmos w=2u   l=0.5u  ng=2   $ 10 uA per finger, long for mirror accuracy
-XMMIR  vbp  iref vss  vss sg13_lv_nmos w=24u  l=0.5u  ng=24  $ twelve times XMREF, 240 uA into the diode; at 200 uA the drawn taps left the slow-hot LSB at 46.9 ps
+XMMIR  vbp  iref vss  vss sg13_lv_nmos w=26u  l=0.5u  ng=26  $ thirteen times XMREF, 260 uA into the diode; at 240 uA the fine LSB at tt was 35.0 ps, over the 34 ps of the design centre
 
 * PMOS diode units, each behind its own NMOS switch
 XMPU1  pd1  vbp  vdd  vdd sg13_lv_pmos w=3u   l=0.26u        $ fine unit, same device as a cell load finger
