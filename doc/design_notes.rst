@@ -1806,17 +1806,33 @@ neighbouring taps) and the runs on Metal5 from the lower strip end
 42.0 ps at ss, 1.08 V, 105 C (``signoff sim signoff/tdc_core.toml dline``,
 extracted), against 35.5 and 42.6 ps before.
 
-Design centre. The fine LSB at tt is 35.0 ps against the centre's
-30 +- 4 ps. A further 1 ps needs about 0.45 fF less a side, which the
-terms above do not give, or about 9 % more line current (the LSB follows
-about the square root of 1/IREF, section 10.2). At tt the core and the
-input buffer draw 5.61 mA before START (scratch copy of the dline deck
-with the supply current measured at 0.45 ns, extracted), 6.7 mW of the
-7.4 mW that the ramp measures, and the line and its bias carry about
-4.7 mA of it (18 cells at 240 uA and the bias branches). Nine per cent
-more takes the ramp's power to about 7.9 mW against the locked 8 mW, and
-the power aim is 6 mW, so the current stays at 240 uA and the centre is
-listed as not reached with its best figure.
+Design centre. With attempt 8 the fine LSB at tt was 35.0 ps against the
+centre's 30 +- 4 ps, and the coarse LSB 70.5 ps against 60 +- 8 ps. A
+further 1 ps needs about 0.45 fF less a side, which the terms above do not
+give, or about 6 % more line current (the LSB follows about the square
+root of 1/IREF, section 10.2). At tt the core and the input buffer draw
+5.61 mA before START (scratch copy of the dline deck with the supply
+current measured at 0.45 ns, extracted), 6.7 mW of the 7.4 mW that the
+ramp measures; by count the line and its bias carry about 4.7 mA of it
+(18 cells with one load side on at 240 uA, and the bias branches). The
+mirror's fingers are 10 uA each, so the next step is 26 fingers, 260 uA:
+
+=================================  =========  ==========  =======  ===========
+Bias into the diode                Fine LSB   Coarse LSB  Ratio    Power at tt
+                                   at tt      at tt                (short ramp)
+=================================  =========  ==========  =======  ===========
+240 uA (24 fingers, attempt 8)     35.0 ps    70.5 ps     2.01     7.39 mW
+260 uA (26 fingers, chosen)        33.7 ps    67.9 ps     2.01     7.74 mW
+=================================  =========  ==========  =======  ===========
+
+The LSBs come from ``signoff sim signoff/tdc_core.toml dline --corner tt``
+and the power from a short ramp at tt (``signoff sim signoff/tdc.toml ramp
+--corner tt --at dtlo=-100p --at dthi=-20p``, 41 conversions and 20 jumps,
+extracted core), which gave 7.3896 mW at 240 uA against 7.389 mW from the
+whole ramp of run ci-7aeb866. The precedence of the redesign puts the LSB
+centre before the power aim of 6 mW, which 240 uA missed as well, so the
+bias gives 260 uA: the fine and coarse LSBs at tt fall within the centre,
+and the power at tt stays 0.26 mW under the locked 8 mW.
 
 10.5 Ramp span of each corner
 -----------------------------
