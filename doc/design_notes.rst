@@ -647,6 +647,49 @@ and ended at 76 minutes, and the nominal model at tt ended the spec check.
 More slots after the ramps, so that the agree bench starts with them, is
 the next lever, together with a second stage of fewer devices.
 
+The core then changed twice (section 10.4): the sampler runs leave from
+the lower end of the load drain strips, and the bias gives 260 uA. The
+device count is the same, and a short ramp at ss_cold on the new
+extraction (``signoff sim signoff/tdc.toml ramp --corner ss_cold --at
+dtlo=-100p --at dthi=-20p``, 41 conversions and 20 jumps, four segments
+beside one dline run) took 8.7 s of CPU a conversion at 250 MS/s and
+7.4 s at 500 MS/s, against 9.5 and 8.1 s in the whole run ci-7aeb866, so
+the time plan was kept. The whole ``.ci/run`` of revision 1118a80, named
+ci-1118a80 in the datasheet, ran on a clean clone with an empty HOME and
+nothing else on the machine. Its times are given in the following table,
+from the start of ``.ci/run``, whose set-up, RTL, layout and tests took
+less than a minute.
+
+===============================================  ======================================
+Check or run                                     Time
+===============================================  ======================================
+tdc_core: DRC, LVS, extraction                   17 / 12 / 11 s
+tdc_core: dline at four corners, tapcap, rules   302 to 335 s each, spec check 667 s,
+ dropped-dummy fault                              faults 8 s, alongside
+tdc: ramps tt / ss_cold / ff_hot, 250 MS/s       1692 / 1727 / 1651 s, from 0.3 min
+ ramps tt / ss_cold / ff_hot, 500 MS/s           886 / 770 / 344 s, one after another
+ dline tt / ss_cold / ff_hot                     123 to 128 s, from 28 min
+ model, 9 samples                                297 to 583 s each, 30 to 51 min
+ agree (block decks beside a 12-segment ramp)    1222 s, from 44 min
+ encoder / flow                                  3 / 105 s
+ ramp early STOP, tt / ss_cold                   509 / 455 s
+ dline ss, 105 C, 1.08 / 1.32 V                  281 / 247 s
+ settle tt / ss_cold                             308 / 267 s
+ model, nominal at tt (dnl_nominal_model)        393 s, from 59 min
+tdc: spec check                                  3908 s
+tdc: faults (range pin, driver slip, majority)  365 s
+whole ``.ci/run``                                4288 s (71.5 min)
+===============================================  ======================================
+
+The ramps ran at 8.2 to 8.8 s of CPU a conversion at 250 MS/s and 6.7 to
+7.8 s at 500 MS/s. The whole run took 71.5 minutes, within the 80 minute
+aim and above the 60 minute target; the agree bench started at 44 minutes
+instead of 51 and ended the block runs at 64 minutes, and the nominal
+model at tt ended the spec check at 65 minutes. The ramps took about 15 %
+less CPU a conversion than in run ci-7aeb866, with the same device count
+and the same time step, and both runs had the machine to themselves; the
+cause was not looked into. The next levers are the same as above.
+
 5. Drawn core
 =============
 
@@ -1754,15 +1797,17 @@ Attempt                                         Wiring, tp  Fine LSB   Ratio    
 3. 2 with load and diode units of 2 um          4.38        45.9
 4. 2 with a 1.5 um pair and 220 uA              4.65        44.5       1.93     7.8
 5. 2 with units of 2.5 um and 220 uA            4.58        44.8       2.13     14.9
-6. 2 with 240 uA (chosen)                       4.78        43.2       1.99     13.1
+6. 2 with 240 uA                                4.78        43.2       1.99     13.1
 7. 5 with 240 uA                                4.58        42.8       2.14     14.5
 8. 6 with the run leaving from the lower end    4.28        42.0       1.98     13.2
-   of a load drain strip (chosen)
+   of a load drain strip
+9. 8 with 260 uA (chosen, see the design        4.28        40.6       1.97     12.7
+   centre below)
 ==============================================  ==========  =========  =======  ==========
 
 Fix. The taps run down on Metal4, the sampler input pair stays at
-0.8 um by 0.25 um, and the bias mirror gives 240 uA (24 fingers against
-the reference's 2) instead of 200 uA. The narrower pair of attempt 4 halved
+0.8 um by 0.25 um, and the bias mirror gave 240 uA (24 fingers against
+the reference's 2) instead of 200 uA; attempts 8 and 9 below come later. The narrower pair of attempt 4 halved
 the slow-hot slope, and the 2.5 um units of attempt 7 raised the ratio
 towards 2.2, so the chosen design keeps the cell of section 10.3 at the
 higher current. At 240 uA vbp is 0.23 V at ss, 1.08 V, 105 C, below the
