@@ -1828,7 +1828,7 @@ extractions of tap 8 took parts away to see what each costs: without the
 samplers (the Metal4 runs still drawn down to their pins) 4.12 and 3.55 fF,
 and without the samplers and the Metal4 runs (the taps labelled on their
 upper stacks) 3.19 and 2.67 fF. So the samplers' own wiring costs about
-0.4 fF a side, the Metal4 runs about 0.9 fF, most of it as coupling to the
+0.4 fF a side, the Metal4 runs about 0.9 fF, about half of it as coupling to the
 partner and to the previous tap's complement, whose runs lie 2.5 um away on
 each side, and the rest, about 3.2 fF (tp) and 2.7 fF (tn), lies in the
 cell: the load drain strips beside the vdd strips of the 3 um fingers
