@@ -42,7 +42,7 @@ XMPU13 pd13 vbp  vdd  vdd sg13_lv_pmos w=3u   l=0.26u        $ coarse unit
 XMSW13 pd13 rng  vbp  vss sg13_lv_nmos w=1u   l=0.13u        $ on in the coarse range
 
 * vbn branch
-XMPN1  vbn  vbp  vdd  vdd sg13_lv_pmos w=3u   l=0.26u        $ two units, 160 uA in the fine range
+XMPN1  vbn  vbp  vdd  vdd sg13_lv_pmos w=3u   l=0.26u        $ two units, about 173 uA in the fine range (two thirds of the diode current)
 XMPN2  vbn  vbp  vdd  vdd sg13_lv_pmos w=3u   l=0.26u        $ second unit
 XMND   vbn  vbn  vss  vss sg13_lv_nmos w=2u   l=0.26u        $ vbn diode, one tail finger at two units' current, so the tail asks for four load currents
 
