@@ -55,7 +55,7 @@ The pins of the hard IP are listed in the following table.
 Pin         Direction  Function
 ==========  =========  ===========================================================
 start_p/n   in         START, reference clock, differential, 50 % duty
-stop_p/n    in         STOP, divided clock, differential
+stop_p/n    in         STOP, divided clock, differential, 50 % duty
 iref        in         reference current, 20 uA into the pin
 rng         in         range, 0 fine, 1 coarse, static during a conversion
 clk         in         conversion clock at the conversion rate, in phase with START

@@ -475,3 +475,9 @@ the item stands in ``signoff/pending``.
        on the extracted core) and per-check times of the whole runs
        ci-52cf343, ci-f6180d2 and ci-7aeb866, in the design notes (sections 4.3, 4.4
        and 10.4).
+   * - R26
+     - A STOP high for 94 % of the period leaves too short a precharge:
+       14 of 16 codes wrong at ss_cold.
+     - medium
+     - Pin tables give STOP's 50 % duty, as START's.
+     - Datasheet and README pin tables.

@@ -74,7 +74,7 @@ The top-level pins are described below.
 | Pin | Direction | Function |
 |---|---|---|
 | start_p, start_n | in | START, reference clock, differential, 50 % duty |
-| stop_p, stop_n | in | STOP, divided clock, differential |
+| stop_p, stop_n | in | STOP, divided clock, differential, 50 % duty |
 | iref | in | reference current, 20 uA into the pin |
 | rng | in | range, 0 fine, 1 coarse, static during a conversion |
 | clk | in | encoder clock at the conversion rate, in phase with START |
