@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/tdc.toml
 
-.PHONY: all setup rtl layout test pytest encoder-test flow signoff ramp-tt clean
+.PHONY: all setup rtl layout encoder test pytest encoder-test flow signoff ramp-tt clean
 
 all: rtl
 
@@ -34,6 +34,17 @@ doc/tdc_core_layout.png: $(CORE_SRC)
 flow:
 	bash flow/flow.sh
 
+# The routed encoder as the kit's cells (CDL) with its wiring (SPEF), whose
+# supply power the ramp bench measures beside the analog top's
+ROUTED   := build/flow/orfs/results/ihp-sg13g2/tdc_encoder/base
+FLOW_SRC := rtl/tdc_encoder.sv $(wildcard flow/*)
+
+encoder: $(ROUTED)/6_final.cdl
+
+$(ROUTED)/6_final.cdl: $(FLOW_SRC)
+	mkdir -p build
+	bash flow/flow.sh > build/flow.txt
+
 # Python packages that the measurement code, the layout script and the tests
 # import
 PACKAGES := numpy scipy pytest matplotlib klayout
@@ -56,7 +67,7 @@ encoder-test:
 # still find room.
 JOBS ?= 4
 
-signoff: setup rtl layout
+signoff: setup rtl layout encoder
 	$(SIGNOFF) run -j 2 signoff/tdc_core.toml > build/signoff-tdc_core.log 2>&1 & \
 	drawn=$$!; \
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG); tdc=$$?; \
@@ -69,7 +80,7 @@ signoff: setup rtl layout
 # the core is drawn.
 SIMFLAGS ?=
 
-ramp-tt: setup rtl layout
+ramp-tt: setup rtl layout encoder
 	$(SIGNOFF) sim benches/ramp_tt.toml ramp --corner tt $(SIMFLAGS)
 
 clean:

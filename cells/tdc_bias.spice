@@ -11,7 +11,7 @@
 
 * reference from iref, 20 uA in
 XMREF  iref iref vss  vss sg13_lv_nmos w=2u   l=0.5u  ng=2   $ 10 uA per finger, long for mirror accuracy
-XMMIR  vbp  iref vss  vss sg13_lv_nmos w=26u  l=0.5u  ng=26  $ thirteen times XMREF, 260 uA into the diode; at 240 uA the fine LSB at tt was 35.0 ps, over the 34 ps of the design centre
+XMMIR  vbp  iref vss  vss sg13_lv_nmos w=24u  l=0.5u  ng=24  $ twelve times XMREF, 240 uA into the diode; 260 uA put the whole converter with its encoder over 8 mW, 200 uA the slow-hot LSB at 46.9 ps
 
 * PMOS diode units, each behind its own NMOS switch
 XMPU1  pd1  vbp  vdd  vdd sg13_lv_pmos w=3u   l=0.26u        $ fine unit, same device as a cell load finger
@@ -42,7 +42,7 @@ XMPU13 pd13 vbp  vdd  vdd sg13_lv_pmos w=3u   l=0.26u        $ coarse unit
 XMSW13 pd13 rng  vbp  vss sg13_lv_nmos w=1u   l=0.13u        $ on in the coarse range
 
 * vbn branch
-XMPN1  vbn  vbp  vdd  vdd sg13_lv_pmos w=3u   l=0.26u        $ two units, about 173 uA in the fine range (two thirds of the diode current)
+XMPN1  vbn  vbp  vdd  vdd sg13_lv_pmos w=3u   l=0.26u        $ two units, 160 uA in the fine range (two thirds of the diode current)
 XMPN2  vbn  vbp  vdd  vdd sg13_lv_pmos w=3u   l=0.26u        $ second unit
 XMND   vbn  vbn  vss  vss sg13_lv_nmos w=2u   l=0.26u        $ vbn diode, one tail finger at two units' current, so the tail asks for four load currents
 

@@ -14,7 +14,7 @@ XMINN  outp inn  tail vss sg13_lv_nmos w=2u   l=0.13u        $ matches XMINP
 XMTAIL tail vbn  vss  vss sg13_lv_nmos w=12u  l=0.26u ng=6   $ six 2 um fingers; the fast falling edge pulls the crossing down from the rail
 
 * current-source loads, three bias units each
-XMLDP  outp vbp  vdd  vdd sg13_lv_pmos w=9u   l=0.26u ng=3   $ three 3 um units at about 29 uA/um, so vbp stays above 0.2 V at the slow conditions (0.21 V at ss_cold)
+XMLDP  outp vbp  vdd  vdd sg13_lv_pmos w=9u   l=0.26u ng=3   $ three 3 um units at about 27 uA/um, so vbp stays above 0.2 V at the slow conditions
 XMLDN  outn vbp  vdd  vdd sg13_lv_pmos w=9u   l=0.26u ng=3   $ matches XMLDP
 
 .ends tdc_dcell

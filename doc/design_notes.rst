@@ -1801,8 +1801,8 @@ Attempt                                         Wiring, tp  Fine LSB   Ratio    
 7. 5 with 240 uA                                4.58        42.8       2.14     14.5
 8. 6 with the run leaving from the lower end    4.28        42.0       1.98     13.2
    of a load drain strip
-9. 8 with 260 uA (chosen, see the design        4.28        40.6       1.97     12.7
-   centre below)
+9. 8 with 260 uA (design centre below, undone  4.28        40.6       1.97     12.7
+   in section 10.8)
 ==============================================  ==========  =========  =======  ==========
 
 Fix. The taps run down on Metal4, the sampler input pair stays at
@@ -1864,10 +1864,11 @@ mirror's fingers are 10 uA each, so the next step is 26 fingers, 260 uA:
 
 =================================  =========  ==========  =======  ===========
 Bias into the diode                Fine LSB   Coarse LSB  Ratio    Power at tt
-                                   at tt      at tt                (short ramp)
+                                   at tt      at tt                (short ramp,
+                                                                   analog top)
 =================================  =========  ==========  =======  ===========
 240 uA (24 fingers, attempt 8)     35.0 ps    70.5 ps     2.01     7.39 mW
-260 uA (26 fingers, chosen)        33.7 ps    67.9 ps     2.01     7.74 mW
+260 uA (26 fingers)                33.7 ps    67.9 ps     2.01     7.74 mW
 =================================  =========  ==========  =======  ===========
 
 The LSBs come from ``signoff sim signoff/tdc_core.toml dline --corner tt``
@@ -1876,8 +1877,10 @@ and the power from a short ramp at tt (``signoff sim signoff/tdc.toml ramp
 extracted core), which gave 7.3896 mW at 240 uA against 7.389 mW from the
 whole ramp of run ci-7aeb866. The precedence of the redesign puts the LSB
 centre before the power aim of 6 mW, which 240 uA missed as well, so the
-bias gives 260 uA: the fine and coarse LSBs at tt fall within the centre,
-and the power at tt stays 0.26 mW under the locked 8 mW.
+bias was set to 260 uA. Those power figures are the analog top's alone;
+with the encoder counted, 260 uA puts the whole converter over the
+specification's 8 mW, and the bias is back at 240 uA (section 10.8), with
+the fine and coarse LSBs at tt outside the design centre.
 
 10.5 Ramp span of each corner
 -----------------------------

@@ -41,16 +41,18 @@ export TMPDIR=/tmp
 orfs=(make --no-print-directory -f "$FLOW_HOME/Makefile"
       DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
 
+# The routed netlist of the kit's cells (6_final.cdl) is the ramp bench's
+# encoder, whose supply power it measures on transistors.
+results=$work/results/ihp-sg13g2/tdc_encoder/base
 start=$SECONDS
-if ! (cd "$out" && "${orfs[@]}" finish) > "$out/flow.log" 2>&1; then
+if ! (cd "$out" && "${orfs[@]}" finish "$results/6_final.cdl") > "$out/flow.log" 2>&1; then
     tail -n 30 "$out/flow.log" >&2
     fail "the flow stopped, see $out/flow.log"
 fi
 
-results=$work/results/ihp-sg13g2/tdc_encoder/base
 reports=$work/reports/ihp-sg13g2/tdc_encoder/base
 logs=$work/logs/ihp-sg13g2/tdc_encoder/base
-for file in "$results/6_final.odb" "$results/6_final.spef" \
+for file in "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.cdl" \
             "$reports/5_route_drc.rpt" "$logs/5_2_route.json" "$logs/6_report.json"; do
     [ -f "$file" ] || fail "the flow left no ${file#"$work"/}"
 done

@@ -41,7 +41,7 @@ W_LOAD   = 3.0     # cell load finger and PMOS diode unit
 W_PAIR   = 2.0     # input pair finger, one a side
 W_TAIL   = 2.0     # tail finger
 W_VBND   = 2.0     # vbn diode
-MIRROR   = 28      # mirror fingers: XMREF on the centre two, XMMIR the rest
+MIRROR   = 26      # mirror fingers: XMREF on the centre two, XMMIR the rest
 
 Y_LOAD = 2.10                       # PMOS band: loads, diode units
 Y_PAIR = Y_LOAD + W_LOAD + 0.70     # NMOS band: input pair, range switches

@@ -4,6 +4,9 @@
 """Sign-off command bench of the whole-converter ramp. It splits the ramp of
 benches/ramp.sp into segments, runs each as its own ngspice process on one
 thread, joins their conversions in order and prints the ramp figures.
+Beside the segments it runs the routed encoder on the kit's cells at the
+same corner and sample rate (benches/encoder_power.sp), and the power that
+it prints is the analog top's and the encoder's together.
 
 Usage, from the project root with the sign-off variables set:
     python3 -m tdcmeas.rampbench benches/ramp.sp
@@ -19,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ramp
+from . import encoder_power, ramp
 
 SEGMENTS = 4
 # conversions run ahead of each segment and dropped, so that no segment's
@@ -170,18 +173,34 @@ def simulate(path, work, extra=None, segments=SEGMENTS):
 
 def main(path):
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
+    encoder = None
     try:
+        # the encoder's run is short and goes alongside the segments
+        values, _ = settings(Path(path).read_text())
+        cells, wiring = encoder_power.prepare(work / "encoder", os.environ["SIGNOFF_HEADER"],
+                                              {"fs_mhz": values["fs_mhz"]})
+        encoder = encoder_power.start(work / "encoder")
         dt, codes, count, jumps, period, power, segments = simulate(path, work)
-    except (SegmentError, ramp.RampError) as error:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        encoder_w = encoder_power.result(work / "encoder", *encoder)
+        both = resource.getrusage(resource.RUSAGE_CHILDREN)
+    except (SegmentError, ramp.RampError, encoder_power.EncoderPowerError) as error:
         print(error, file=sys.stderr)
         return 1
+    finally:
+        if encoder and encoder[1].poll() is None:
+            encoder[1].kill()
 
     ramp.report(dt, codes, count, jumps, period)
-    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"analog_power_mw = {power * 1e3:.4f}")
+    print(f"encoder_power_mw = {encoder_w * 1e3:.4f}")
+    print(f"power_mw = {(power + encoder_w) * 1e3:.4f}")
+    print(f"encoder_cells = {cells}")
+    print(f"encoder_wiring_pf = {wiring * 1e12:.4f}")
     print(f"ramp_conversions = {count}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     simulated = count + jumps + WARM * segments
     print(f"cpu_s_per_conversion = {(used.ru_utime + used.ru_stime) / simulated:.3f}")
+    print(f"encoder_cpu_s = {both.ru_utime + both.ru_stime - used.ru_utime - used.ru_stime:.1f}")
     return 0
 
 

@@ -169,15 +169,21 @@ the ratio to 1.13. The whole `.ci/run` took 71.5 minutes, within the
 ## 3. Use
 
 The project needs the sign-off command `signoff`, installed on the design
-machines, with ngspice, Icarus Verilog, KLayout, Magic, Netgen and the IHP
-SG13G2 kit under `$PDK_ROOT`. `make setup` installs the Python packages that
+machines, with ngspice, Icarus Verilog, KLayout, Magic, Netgen, OpenROAD,
+Yosys, the stock OpenROAD flow under `$FLOW_HOME` and the IHP SG13G2 kit
+under `$PDK_ROOT`. `make setup` installs the Python packages that
 the measurement code, the layout scripts and the tests import (numpy, scipy,
 pytest, matplotlib and klayout), and the commands below call it.
 
-Draw the core and run one fine-range ramp at 250 MS/s at the typical corner.
-It runs the configuration `benches/ramp_tt.toml`, which holds that one run,
-prints only its figures and rows (code errors, DNL, power and jump errors
-against the specification's limits) and exits with 0 when they are met.
+Draw the core, route the encoder and run one fine-range ramp at 250 MS/s
+at the typical corner. `make encoder` takes the encoder through the stock
+flow (about two minutes), and the ramp bench runs the routed encoder, the
+kit's cell netlists with the extracted wiring of each net, beside the ramp,
+so that the power is that of the whole converter. `make ramp-tt` runs the
+configuration `benches/ramp_tt.toml`, which holds that one run, prints only
+its figures and rows (code errors, DNL, power, the encoder's share of it and
+jump errors against the specification's limits) and exits with 0 when they
+are met.
 `make ramp-tt SIMFLAGS=--schematic` runs the core from its schematic.
 
     make ramp-tt
