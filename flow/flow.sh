@@ -38,6 +38,10 @@ unset ENCODER_PERIOD_NS
 # yosys-abc writes its scratch files to TMPDIR
 export TMPDIR=/tmp
 
+# The stock flow's stages run one after another: a parallel make that calls
+# this script must not hand its job server on to the flow's make.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 orfs=(make --no-print-directory -f "$FLOW_HOME/Makefile"
       DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
 
