@@ -48,6 +48,13 @@ XCORE  dp dn rng iref
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
 + vdd 0 tdc_core
 
+* Each sampler's NAND latch holds either state while its clock is low, so
+* the operating point has more than one solution; the nodeset sets the
+* latch outputs low, as in the dline deck, where Newton's method found none
+* without it at ss_cold in the fine range.
+.nodeset v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0
++ v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
+
 * ----------------------------------------------------------------------------
 * Clock drivers
 * ----------------------------------------------------------------------------

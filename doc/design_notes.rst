@@ -2201,3 +2201,76 @@ cell or the last leaf, where the line's end dummy and the tree's outer
 leaf differ from the rest. The nominal model's DNL at tt (``signoff sim
 signoff/tdc.toml model --corner tt``) is 0.034 LSB with the fix, against
 0.055 LSB in run ci-52cf343.
+
+10.8 Power of the whole converter
+---------------------------------
+
+Failure. The ramp bench's power was -I(VDD) times vdd of the analog top
+alone, because the encoder runs in Icarus on the replayed sampler outputs
+(section 4.4) and draws nothing there. The encoder sits behind the IP's
+clk, rst_n and code pins and draws from the same vdd, so the
+specification's power row holds it as well. With the bias at 260 uA
+(section 10.4) the analog top drew 7.74 mW at tt (run ci-1118a80), 0.26 mW
+under the limit, and no run had counted the encoder.
+
+Bench. The ramp bench now runs, beside its four segments, the routed
+encoder at the same corner and rate (``benches/encoder_power.sp``, with the
+netlist typed out by ``tdcmeas/encoder_power.py``), and its power figure is
+the sum of the two. The encoder is the stock flow's netlist of the kit's
+cells (``6_final.cdl``: 176 cells, 36 of them registers and 9 sg13g2_buf_4
+of the clock tree), with each net's wiring from the flow's extraction
+(``6_final.spef``, 0.40 pF in all) lumped to ground as a kit capacitor, on
+the kit's cell SPICE netlists. clk, rst_n and the 16 thermometer bits come
+from sg13g2_buf_4 cells on a supply of their own, the code outputs carry
+the SDC's 10 fF, and the bits follow a locked loop's code pattern (6 8 10 7
+9, two or three steps a conversion), settling 0.8 ns after the rising clock
+edge as the latches do. The figure is the encoder supply's mean over two
+whole patterns after one pattern of warm-up. The own row encoder_power
+holds it to 0.6 mW at tt, what the limit leaves beside the analog top's
+7.4 mW.
+
+The runs below were made at tt on the flow's netlist of revision c7e4a4f,
+one ngspice process each (scratch copies of the deck, outside the
+sign-off runs).
+
+===============================================  =========  ======
+Encoder deck at tt                               Power      CPU
+===============================================  =========  ======
+reltol 1e-4, 10 ps largest step, eight patterns  0.5075 mW  1553 s
+reltol 1e-4, 10 ps, one pattern                  0.5075 mW  374 s
+reltol 1e-4, 50 ps, one pattern                  0.5067 mW  291 s
+reltol 1e-3, 50 ps, one pattern                  0.5091 mW  137 s
+reltol 1e-3, 50 ps, two patterns (the bench)     0.5090 mW  198 s
+the bench without the wiring capacitors          0.4771 mW  186 s
+===============================================  =========  ======
+
+The bench's settings read 0.3 % high, against 100 uW of margin, and the
+wiring takes 0.032 mW of the 0.509 mW. The encoder takes 1.97 to 2.08 pJ a
+conversion over the pattern, 60 % of it while clk is high and 40 % while
+it is low, and 27 nA at the operating point before the reset is released.
+Its code outputs read the pattern, 6 8 10 7 9, at the latency that the pin
+table gives.
+
+With the bias at 260 uA the whole converter therefore drew about 8.25 mW
+at tt (7.74 mW and 0.51 mW).
+
+Cause. The design-centre step of section 10.4 spent the margin to the
+limit, 0.26 mW, on the LSB centre, and the encoder alone draws twice that.
+
+Attempt 1 (fix). The bias mirror goes back from 26 to 24 fingers, 240 uA
+into the diode, the drawing of attempt 8 in section 10.4. A scratch ramp at
+tt (``signoff sim benches/ramp_tt.toml ramp --corner tt``, extracted core,
+beside one dline run) gave 7.387 mW for the analog top and 0.509 mW for the
+encoder, 7.896 mW in all, with no code or jump error, a worst DNL of
+0.077 LSB and an LSB of 35.3 ps from the code edges; ``signoff sim
+signoff/tdc_core.toml dline`` gave a fine LSB of 35.0 ps at tt (coarse
+70.5 ps, ratio 2.01, crossing 0.66 to 0.68) and 42.0 ps at ss, 1.08 V,
+105 C. The whole run RUNFIGURES
+
+The fine LSB at tt lies 1 ps above the design centre of 30 +- 4 ps and the
+coarse LSB 2.5 ps above 60 +- 8 ps. The centre is the design's own aim and
+ranks below the specification's power limit; the specification asks for
+about 30 ps and a fine LSB within 20 to 45 ps at every corner, which is
+met. Another 20 uA of bias costs about 0.35 mW, more than the 0.10 mW
+left, so the centre stays out of reach with this tap wiring and is listed
+in ``signoff/pending``.
