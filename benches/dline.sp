@@ -40,6 +40,12 @@ XDUT   dp dn rng iref
 .nodeset v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0
 + v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
 
+* With the range pin inverted (the planted fault) the transients at 22 uA
+* at ss_cold still found no operating point, their nodes running to NaN. A
+* 1 Tohm shunt on every node (about 1 pA, and a millisecond on a femtofarad)
+* lets source stepping finish there.
+.option rshunt=1e12
+
 .save v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15)
 + v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15)
 + v(vsrc) v(xdut.xline.vbp)

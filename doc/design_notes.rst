@@ -648,7 +648,8 @@ More slots after the ramps, so that the agree bench starts with them, is
 the next lever, together with a second stage of fewer devices.
 
 The core then changed twice (section 10.4): the sampler runs leave from
-the lower end of the load drain strips, and the bias gives 260 uA. The
+the lower end of the load drain strips, and the bias gave 260 uA (back at
+240 uA since, section 10.8). The
 device count is the same, and a short ramp at ss_cold on the new
 extraction (``signoff sim signoff/tdc.toml ramp --corner ss_cold --at
 dtlo=-100p --at dthi=-20p``, 41 conversions and 20 jumps, four segments
@@ -689,6 +690,45 @@ model at tt ended the spec check at 65 minutes. The ramps took about 15 %
 less CPU a conversion than in run ci-7aeb866, with the same device count
 and the same time step, and both runs had the machine to themselves; the
 cause was not looked into. The next levers are the same as above.
+
+The ramp bench then took on the routed encoder's power run beside its
+segments (section 10.8), 137 to 205 s of CPU a ramp run at 250 and
+500 MS/s, so about 20 minutes of CPU over the eight ramp runs of a
+sign-off, and the bias went back to 240 uA, two mirror fingers fewer in
+the extraction. The whole ``.ci/run`` of revision f0c7273, named
+ci-f0c7273 in the datasheet, ran on a clean clone with an empty HOME, but
+not alone: a scratch model run at ss_cold (two samples, three to six
+ngspice processes) shared the machine for its first 21 minutes, and two
+scratch sampler decks from 67 to 86 minutes. Its times are given in the
+following table, from the start of ``.ci/run``.
+
+===============================================  ======================================
+Check or run                                     Time
+===============================================  ======================================
+tdc_core: DRC, LVS, extraction                   44 / 2 / 2 s
+tdc_core: dline at four corners, tapcap, rules   520 to 682 s each, spec check 1239 s,
+ dropped-dummy fault                              faults 11 s, alongside
+tdc: ramps tt / ss_cold / ff_hot, 250 MS/s       2545 / 2576 / 2451 s, from 1.4 min
+ ramps tt / ss_cold / ff_hot, 500 MS/s           1488 / 999 / 463 s, from 1, 26, 42 min
+ dline tt / ss_cold / ff_hot                     153 to 164 s, from 43 min
+ model, 9 samples                                389 to 911 s each, 46 to 76 min
+ agree (block decks beside a 12-segment ramp)    1831 s, from 62 min
+ encoder / flow                                  3 / 134 s
+ ramp early STOP, tt / ss_cold                   812 / 707 s
+ dline ss, 105 C, 1.08 / 1.32 V                  457 / 381 s
+ settle tt / ss_cold                             422 / 370 s
+ model, nominal at tt (dnl_nominal_model)        478 s, from 88 min
+tdc: spec check                                  5683 s
+tdc: faults (range pin, driver slip, majority)  490 s
+whole ``.ci/run``                                6255 s (104 min)
+===============================================  ======================================
+
+The ramps ran at 10.8 to 11.7 s of CPU a conversion at 250 MS/s against
+8.2 to 8.8 s in run ci-1118a80, on a netlist of the same size, so most of
+the 33 extra minutes is the load that the scratch runs and the encoder
+runs added to an already full machine; a run alone was not made. The run
+stays within the 120 minute limit and misses the 80 minute aim, and the
+range-pin fault failed (section 10.8).
 
 5. Drawn core
 =============
@@ -2265,7 +2305,25 @@ encoder, 7.896 mW in all, with no code or jump error, a worst DNL of
 0.077 LSB and an LSB of 35.3 ps from the code edges; ``signoff sim
 signoff/tdc_core.toml dline`` gave a fine LSB of 35.0 ps at tt (coarse
 70.5 ps, ratio 2.01, crossing 0.66 to 0.68) and 42.0 ps at ss, 1.08 V,
-105 C. The whole run RUNFIGURES
+105 C. The whole run ci-f0c7273 gave the same at tt (7.39 and 0.51 mW,
+7.90 mW), 6.41 mW at ss_cold and 9.75 mW at ff_hot, and met every row at
+each corner where run ci-1118a80 had met it.
+
+Listed misses. The crossing rows came out lower than at 260 uA (0.66 to
+0.68 of the supply at tt, up to 0.82 at ss_cold, 0.6501 at ff_hot and
+0.81 at ss_hot, against 0.68 to 0.69, 0.83, 0.65 and 0.82), the fixed part
+the same (0.55 to 0.58), the tap wiring and the 500 MS/s jumps unchanged
+(4.28 fF; 4 and 8 of 20). The aperture sigma, worst of three samples, read
+0.048 / 0.086 / 0.034 LSB at tt / ss_cold / ff_hot against 0.043 / 0.077 /
+0.034 in run ci-1118a80, 11 to 12 % more at tt and ss_cold. The samples
+draw the kit's mismatch device by device in netlist order, and the
+extraction now holds two mirror fingers fewer, so every sampler drew other
+values. To tell the draw from the bias, scratch copies of this run's
+sampler deck at tt, samples 1 and 2, were run with IREF at 21.67 uA, which
+gives the 260 uA of the former bias on the same draws: 0.0505 and
+0.0385 LSB, against 0.0483 and 0.0354 LSB at 20 uA. For the same draws the
+240 uA bias gives 4 to 8 % less, so the change between the two runs is
+the draw's and not the circuit's, and the fix stands.
 
 The fine LSB at tt lies 1 ps above the design centre of 30 +- 4 ps and the
 coarse LSB 2.5 ps above 60 +- 8 ps. The centre is the design's own aim and
@@ -2274,3 +2332,20 @@ about 30 ps and a fine LSB within 20 to 45 ps at every corner, which is
 met. Another 20 uA of bias costs about 0.35 mW, more than the 0.10 mW
 left, so the centre stays out of reach with this tap wiring and is listed
 in ``signoff/pending``.
+
+Operating point at ss_cold. At 240 uA the dline deck's fine-range
+transients at ss_cold found no operating point on the extracted core
+(gmin and source stepping and the transient op failed; the first whole
+run, of revision b853312, was stopped there). Each sampler's NAND latch
+holds either state while its clock is low, and a nodeset of the latch
+outputs low let gmin stepping finish at once in a scratch copy of the deck
+(the same nodeset went into the settle and mismatch decks, which hold the
+same samplers). In run ci-f0c7273 the planted range-pin fault then found
+no operating point at ss_cold at 22 uA, its node voltages running to NaN,
+so the fault gave no figure there and the fault check failed. In a scratch
+copy of that deck (the faulted extraction, the dline deck's five
+transients at ss_cold) a 1 Tohm shunt on every node (``.option
+rshunt=1e12``, about 1 pA at the supply) let source stepping finish in
+every transient, while neither a 1e-11 gmin nor the nodeset alone did, so
+the dline deck carries the shunt. On the unfaulted core at ss_cold the
+shunt moved vbp by less than 1 uV.

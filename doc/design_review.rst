@@ -174,13 +174,13 @@ the item stands in ``signoff/pending``.
      - high
      - Confirmed on the extracted line: 47.8 ps at ss, 1.08 V, 105 C and
        45.4 ps at ss, 1.32 V, 105 C, against 45 ps. Mended by the redesigned
-       cell and bias, the samplers drawn under the taps and a 260 uA bias
-       (design notes, sections 10.3 and 10.4). The ramp span of each corner
-       is set from the extracted edges (section 10.5).
+       cell and bias, the samplers drawn under the taps and a 240 uA bias
+       (design notes, sections 10.3, 10.4 and 10.8). The ramp span of each
+       corner is set from the extracted edges (section 10.5).
      - Own rows lsb_fine_slow_hot and lsb_ratio_slow_hot on ``dline``, and
-       lsb_fine of ``signoff/tdc_core.toml`` at ss_hot: 40.6 ps and a ratio
-       of 1.97 at ss, 1.08 V, 105 C on the extracted core (run
-       ci-1118a80).
+       lsb_fine of ``signoff/tdc_core.toml`` at ss_hot: 42.0 ps and a ratio
+       of 1.98 at ss, 1.08 V, 105 C on the extracted core (run
+       ci-f0c7273).
    * - F1
      - Once the core is drawn, a circuit fault that patches only its
        schematic never reaches the extracted netlist that the rows
@@ -277,10 +277,11 @@ the item stands in ``signoff/pending``.
        and not a locked row, and it gives way to every locked row and to the
        model's DNL (F8). The datasheet gives the specification's nominal
        beside the measured LSB. With the tap runs taken from the lower end
-       of the load drain strips and the bias at 260 uA, the fine LSB is
-       33.7 ps and the coarse 67.9 ps at tt, and the fine LSB 40.6 ps at
-       ss, 1.08 V, 105 C (design notes, section 10.4).
-     - ``dline`` at tt and ss_hot (run ci-1118a80); the datasheet's LSB
+       of the load drain strips and the bias at 240 uA, which the power
+       limit sets, the fine LSB is 35.0 ps and the coarse 70.5 ps at tt,
+       1.0 and 2.5 ps above the centre, and the fine LSB 42.0 ps at ss,
+       1.08 V, 105 C (design notes, sections 10.4 and 10.8).
+     - ``dline`` at tt and ss_hot (run ci-f0c7273); the datasheet's LSB
        table.
    * - R16
      - The drawn line's locked rows held lsb_fine at tt, ss_cold and ff_hot
@@ -441,9 +442,11 @@ the item stands in ``signoff/pending``.
        listed with the ledger as its analysis. The ledger (design notes,
        section 10.1) counted 1.0 fF of wiring; the drawn core has 4.3 fF
        after eight layout attempts (section 10.4), so the sampler pair stays
-       at its former size and the bias gives 260 uA. The fine LSB is
-       33.7 ps and the coarse 67.9 ps at tt (run ci-1118a80), within the
-       centre, at 7.7 mW against the 6 mW aim and the locked 8 mW.
+       at its former size and the bias gives 240 uA, the most that the
+       power limit leaves with the encoder counted (section 10.8). The fine
+       LSB is 35.0 ps and the coarse 70.5 ps at tt (run ci-f0c7273), 1.0 and
+       2.5 ps above the centre, at 7.90 mW against the 6 mW aim and the
+       locked 8 mW.
      - The ledger in the design notes; ``dline`` slope and LSB, the
        sampler's offset and input capacitance at ss_cold and slow-hot,
        ``tapcap``, and the ramp's power at tt.
@@ -481,3 +484,9 @@ the item stands in ``signoff/pending``.
      - medium
      - Pin tables give STOP's 50 % duty, as START's.
      - Datasheet and README pin tables.
+   * - R27
+     - Power counted the analog top only; the routed encoder adds 0.51 mW,
+       8.25 mW at tt.
+     - high
+     - Ramp bench adds the routed encoder; bias back to 240 uA.
+     - Own row encoder_power; 7.90 mW at tt (run ci-f0c7273).

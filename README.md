@@ -100,58 +100,62 @@ in Icarus. The sign-off
 command labels such rows 'on the schematic', because not every block is
 extracted. Model figures come from the real-number model set from such
 transistor runs at the same corner. Every figure below was taken by the
-whole sign-off run ci-1118a80, which `.ci/run` made on a clean clone of
-revision 1118a80 (`make signoff`, signoff 1.6c), in the bench named in the
+whole sign-off run ci-f0c7273, which `.ci/run` made on a clean clone of
+revision f0c7273 (`make signoff`, signoff 1.6c), in the bench named in the
 second column. The ramp is fine range at 250 MS/s unless the row says
 otherwise, and ss_hot is ss, 1.08 V, 105 C.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot | ss_hot | Source |
 |---|---|---|---|---|---|---|---|
 | Missing codes and reversals | ramp | 0 | 0 | 0 | 0 | | extracted |
-| Worst \|DNL\| | ramp | 0.5 LSB | 0.055 | 0.135 | 0.097 | | extracted |
-| LSB from the code edges | ramp | | 33.9 ps | 37.0 ps | 31.0 ps | | extracted |
-| Offset t0, fine | ramp | | -215 ps | -316 ps | -168 ps | | extracted |
-| Supply power | ramp | 8 mW at tt | 7.74 mW | 6.26 mW | 9.53 mW | | extracted |
+| Worst \|DNL\| | ramp | 0.5 LSB | 0.077 | 0.112 | 0.067 | | extracted |
+| LSB from the code edges | ramp | | 35.3 ps | 38.3 ps | 32.1 ps | | extracted |
+| Offset t0, fine | ramp | | -214 ps | -313 ps | -167 ps | | extracted |
+| Supply power, whole converter with its encoder | ramp | 8 mW at tt | 7.90 mW | 6.41 mW | 9.75 mW | | extracted |
+| Encoder's share of the supply power (own) | ramp | 0.6 mW at tt | 0.51 mW | 0.40 mW | 0.67 mW | | routed |
 | Jump codes that differ from the ramp (own) | ramp | 0 | 0 | 0 | 0 | | extracted |
 | Missing codes and reversals, 500 MS/s (stretch) | ramp | 0 | **no figure** | **no figure** | 0 | | extracted |
 | Jump codes that differ, 500 MS/s (stretch) | ramp | 0 | **4** | **8** | 0 | | extracted |
 | Nonzero codes, STOP 1.7 to 0.9 ns early, coarse (own) | ramp | 0 | 0 | 0 | not run | | extracted |
-| Fine LSB, tap-to-tap | dline | 20 to 45 ps | 33.7 ps | 36.7 ps | 30.9 ps | 40.6 ps | extracted |
-| Coarse LSB, tap-to-tap | dline | | 67.9 ps | 72.8 ps | 61.9 ps | 80.1 ps | extracted |
-| Coarse-to-fine ratio | dline | 1.8 to 2.2 | 2.01 | 1.98 | 2.01 | 1.97 | extracted |
-| Worst \|INL\| of the tap delays (stretch) | dline | 0.3 LSB | 0.010 | 0.070 | 0.025 | 0.053 | extracted |
-| Tap crossing, fraction of the supply (own) | dline | 0.35 to 0.65 | **0.68 to 0.69** | **0.75 to 0.83** | **0.58 to 0.65** | **0.74 to 0.82** | extracted |
-| Smallest tap slope at the crossing (own) | dline | 12 mV/ps | 27.8 | 14.6 | 36.8 | 12.7 | extracted |
-| Fixed part of the fine delay (own) | dline | 0.25 | **0.55** | **0.54** | **0.56** | **0.57** | extracted |
+| Fine LSB, tap-to-tap | dline | 20 to 45 ps | 35.0 ps | 38.0 ps | 32.0 ps | 42.0 ps | extracted |
+| Coarse LSB, tap-to-tap | dline | | 70.5 ps | 75.6 ps | 64.3 ps | 83.1 ps | extracted |
+| Coarse-to-fine ratio | dline | 1.8 to 2.2 | 2.01 | 1.99 | 2.01 | 1.98 | extracted |
+| Worst \|INL\| of the tap delays (stretch) | dline | 0.3 LSB | 0.012 | 0.058 | 0.034 | 0.046 | extracted |
+| Tap crossing, fraction of the supply (own) | dline | 0.35 to 0.65 | **0.66 to 0.68** | **0.74 to 0.82** | **0.56 to 0.65** | **0.73 to 0.81** | extracted |
+| Smallest tap slope at the crossing (own) | dline | 12 mV/ps | 27.9 | 15.2 | 36.4 | 13.2 | extracted |
+| Fixed part of the fine delay (own) | dline | 0.25 | **0.55** | **0.55** | **0.56** | **0.58** | extracted |
 | Conversions to settle after a range step (own) | settle | 10 | 1 | 1 | | | extracted |
 | Tap wiring, largest tap side (own) | tapcap | 1.0 fF | **4.28 fF** | | | | extracted |
-| Fine-range DNL at 3 sigma, worst of 3 samples | model | 0.7 LSB | 0.222 | 0.464 | 0.265 | | model |
-| Nominal model DNL (own) | model | 0.2 LSB | 0.025 | | | | model |
-| Cell delay mismatch sigma (own) | model | 0.065 LSB | 0.021 | 0.056 | 0.018 | | extracted |
-| STOP leaf skew sigma (own) | model | 0.04 LSB | 0.028 | 0.030 | 0.031 | | schematic |
-| Sampler aperture sigma (own) | model | 0.025 LSB | **0.043** | **0.077** | **0.034** | | extracted |
-| Model code edges against the transistors | agree | 0.25 LSB | 0.074 (2.5 ps) | | | | model |
+| Fine-range DNL at 3 sigma, worst of 3 samples | model | 0.7 LSB | 0.260 | 0.484 | 0.284 | | model |
+| Nominal model DNL (own) | model | 0.2 LSB | 0.048 | | | | model |
+| Cell delay mismatch sigma (own) | model | 0.065 LSB | 0.018 | 0.052 | 0.017 | | extracted |
+| STOP leaf skew sigma (own) | model | 0.04 LSB | 0.028 | 0.033 | 0.029 | | schematic |
+| Sampler aperture sigma (own) | model | 0.025 LSB | **0.048** | **0.086** | **0.034** | | extracted |
+| Model code edges against the transistors | agree | 0.25 LSB | 0.078 (2.7 ps) | | | | model |
 | Failed checks of the encoder bench | encoder | 0 | 0 | | | | RTL |
 | Unknown output bits after reset | encoder | 0 | 0 | | | | RTL |
 | Routing violations, setup and hold slack | flow | 0, 0, 0 | 0, 0.524 ns, 0.183 ns (worst of slow and fast) | | | | flow |
 
 The ss_hot column comes from the core's own configuration
 (`signoff/tdc_core.toml`); the slow-hot own rows of `signoff/tdc.toml`
-give the same fine LSB and ratio at 1.08 V, and 37.3 ps and 1.98 at 1.32 V.
+give the same fine LSB and ratio at 1.08 V, and 38.6 ps and 1.98 at 1.32 V.
 Figures in bold are unmet and listed in `signoff/pending` with their cause
 and attempts. The redesigned cell meets the locked fine LSB and ratio at
-all four corners, 40.6 ps at ss_hot, but its taps still cross at 0.58 to
-0.83 of the supply, and the drawn tap wiring is 4.3 fF a side against
-1.0 fF. The bias gives 260 uA, so that the fine LSB at tt is 33.7 ps and
-the coarse 67.9 ps, within the design centre of 30 +- 4 and 60 +- 8 ps, at
-7.74 mW against the 6 mW aim and the locked 8 mW. The samplers are
+all four corners, 42.0 ps at ss_hot, but its taps still cross at 0.56 to
+0.82 of the supply, and the drawn tap wiring is 4.3 fF a side against
+1.0 fF. The supply power at tt is 7.90 mW against the locked 8 mW, of it
+0.51 mW in the encoder, which the ramp bench runs as routed by the stock
+flow on the kit's cell netlists with its extracted wiring, beside the
+analog top. The bias gives 240 uA, the most that this leaves, so the fine
+LSB at tt is 35.0 ps and the coarse 70.5 ps, 1.0 and 2.5 ps above the
+design's own centre of 30 +- 4 and 60 +- 8 ps. The samplers are
 two-stage: a clocked input pair discharges two precharged drains into a
 cross-coupled NOR latch powered from the rails. The former StrongARM
 missed the specification's row dnl_3sigma_model at ss_cold (1.16 to
 1.41 LSB against 0.7), because the falling tap turned its input device off
 before the latch had resolved (design notes, section 10.6); the two-stage
-sampler meets it at every corner (0.33 to 0.46 LSB at ss_cold). The
-model's code edges lie within 2.5 ps (0.074 LSB) of the transistors at
+sampler meets it at every corner (0.34 to 0.48 LSB at ss_cold). The
+model's code edges lie within 2.7 ps (0.078 LSB) of the transistors at
 tt, with an offset error of -0.6 ps, once the model's aperture holds the
 delay that the samplers, fired at once, add to their taps.
 `signoff run signoff/tdc.toml` and the core's own run both end with
@@ -160,10 +164,14 @@ and the locked fine LSB, with only the own tap-wiring row listed. At
 500 MS/s the jumps read stale codes at tt and ss_cold, where the STOP path
 and the sampler decision end after the capture edge at T/2 = 1 ns. Of the
 four planted faults, the dropped dummy fails LVS of the core, the slipped
-tree driver takes the nominal model's DNL to 2.11 LSB, the shifted majority
-window gives 32 encoder bench failures, and the range pin on 13 units takes
-the ratio to 1.13. The whole `.ci/run` took 71.5 minutes, within the
-80 minute aim and above the 60 minute target; the design notes, section
+tree driver takes the nominal model's DNL to 2.03 LSB and the shifted
+majority window gives 32 encoder bench failures. In run ci-f0c7273 the
+inverted range pin found no operating point at ss_cold, so its fault gave
+no figure there and that check failed; the dline deck now carries a
+1 Tohm node shunt for it (design notes, section 10.8), and the range pin on
+13 units took the ratio to 1.13 in run ci-1118a80. The whole `.ci/run`
+took 104 minutes, with scratch runs sharing the machine, above the
+80 minute aim and within the 120 minute limit; the design notes, section
 4.4, give the cost of each part of the run.
 
 ## 3. Use
