@@ -158,9 +158,10 @@ sampler meets it at every corner (0.34 to 0.48 LSB at ss_cold). The
 model's code edges lie within 2.7 ps (0.078 LSB) of the transistors at
 tt, with an offset error of -0.6 ps, once the model's aperture holds the
 delay that the samplers, fired at once, add to their taps.
-`signoff run signoff/tdc.toml` and the core's own run both end with
-SIGNOFF OPEN, with every unmet row listed; the core's run meets DRC, LVS
-and the locked fine LSB, with only the own tap-wiring row listed. At
+In run ci-f0c7273 `signoff run signoff/tdc.toml` ended with SIGNOFF FAIL,
+for the range-pin fault below, with every unmet row listed, and the core's
+own run with SIGNOFF OPEN: it meets DRC, LVS and the locked fine LSB, with
+only the own tap-wiring row listed. At
 500 MS/s the jumps read stale codes at tt and ss_cold, where the STOP path
 and the sampler decision end after the capture edge at T/2 = 1 ns. Of the
 four planted faults, the dropped dummy fails LVS of the core, the slipped
