@@ -2349,3 +2349,14 @@ rshunt=1e12``, about 1 pA at the supply) let source stepping finish in
 every transient, while neither a 1e-11 gmin nor the nodeset alone did, so
 the dline deck carries the shunt. On the unfaulted core at ss_cold the
 shunt moved vbp by less than 1 uV.
+In ``signoff run --only faults signoff/tdc.toml`` of revision faf1a4a
+each faulted run then failed its row: the range pin took the ratio to
+1.13 at tt, ss_cold and ff_hot with no failed operating point, the
+slipped driver the nominal model's DNL to 2.03 LSB, and the shifted
+majority window gave 32 encoder bench failures; the run's clean pass of
+the same rows, and so its verdict, had not ended when these notes were
+written. The whole
+``.ci/run`` of revision 78e9843, which carries the shunt, was still
+running when these notes were written; its first ramps gave the same
+power figures as run ci-f0c7273 (7.8962 mW at tt) and its dline runs the
+same LSBs to 0.003 ps.

@@ -169,8 +169,10 @@ tree driver takes the nominal model's DNL to 2.03 LSB and the shifted
 majority window gives 32 encoder bench failures. In run ci-f0c7273 the
 inverted range pin found no operating point at ss_cold, so its fault gave
 no figure there and that check failed; the dline deck now carries a
-1 Tohm node shunt for it (design notes, section 10.8), and the range pin on
-13 units took the ratio to 1.13 in run ci-1118a80. The whole `.ci/run`
+1 Tohm node shunt for it (design notes, section 10.8), and in a run of
+the faults alone (`signoff run --only faults signoff/tdc.toml`, revision
+faf1a4a) the inverted range pin took the ratio to 1.13 at every corner.
+The whole `.ci/run`
 took 104 minutes, with scratch runs sharing the machine, above the
 80 minute aim and within the 120 minute limit; the design notes, section
 4.4, give the cost of each part of the run.
