@@ -80,6 +80,17 @@ XLC3   code3  0     cparasitic c=10f
 .meas tran encoder_power_mw param='-encoder_ivdd*vdd*1e3'
 .meas tran encoder_period param='tper'
 
+* every code bit toggles in the pattern (6 8 10 7 9), so a dead encoder,
+* which would draw next to nothing, is caught by its swing
+.meas tran code0_high max v(code0) from={tmeas} to={tmeas+5*npattern*tper}
+.meas tran code0_low min v(code0) from={tmeas} to={tmeas+5*npattern*tper}
+.meas tran code1_high max v(code1) from={tmeas} to={tmeas+5*npattern*tper}
+.meas tran code1_low min v(code1) from={tmeas} to={tmeas+5*npattern*tper}
+.meas tran code2_high max v(code2) from={tmeas} to={tmeas+5*npattern*tper}
+.meas tran code2_low min v(code2) from={tmeas} to={tmeas+5*npattern*tper}
+.meas tran code3_high max v(code3) from={tmeas} to={tmeas+5*npattern*tper}
+.meas tran code3_low min v(code3) from={tmeas} to={tmeas+5*npattern*tper}
+
 * The average over whole patterns needs no finer time step than the logic's
 * edges: a 1e-3 relative tolerance and a 50 ps largest step give 0.3 % more
 * than 1e-4 and 10 ps at tt over one pattern, in a third of the time.

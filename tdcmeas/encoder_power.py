@@ -21,6 +21,10 @@ PORTS = (["clk", "rst_n"] + [f"therm[{k}]" for k in range(16)]
 SUPPLIES = {"VDD", "VSS"}
 # wiring below this is left out, about a hundredth of the smallest pin
 SMALLEST_F = 1e-18
+# each code bit must reach these within the pattern, at every supply of
+# the corners (1.08 to 1.32 V)
+SWING_HIGH_V = 0.9
+SWING_LOW_V = 0.15
 C_UNITS = {"PF": 1e-12, "FF": 1e-15}
 ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*\bmeas\w*\b.*\bfailed\b.*)$")
 
@@ -219,6 +223,15 @@ def result(folder, log, process):
     if len(found) != 1:
         raise EncoderPowerError("the encoder run printed no single encoder_power_mw")
     power = float(found[0]) * 1e-3
+    for k in range(4):
+        swing = {}
+        for end in ("high", "low"):
+            value = re.findall(rf"(?m)^\s*code{k}_{end}\s*=\s*([-+0-9.eE]+)", text)
+            if len(value) != 1:
+                raise EncoderPowerError(f"the encoder run printed no single code{k}_{end}")
+            swing[end] = float(value[0])
+        if not (swing["high"] > SWING_HIGH_V and swing["low"] < SWING_LOW_V):
+            raise EncoderPowerError(f"code[{k}] does not swing in the pattern ({swing['low']:.3f} to {swing['high']:.3f} V)")
     if not power > 0:
         raise EncoderPowerError(f"the encoder run gave {power:.4g} W")
     return power

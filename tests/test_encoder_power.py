@@ -140,6 +140,9 @@ def test_missing_routed_netlist_fails(tmp_path):
         ep.prepare(tmp_path / "run", "header.spice", {}, routed=tmp_path / "none")
 
 
+SWING = "".join(f"code{k}_high = 1.2\ncode{k}_low = 0.0\n" for k in range(4))
+
+
 def run_log(tmp_path, text, code=0):
     (tmp_path / "run.log").write_text(text)
 
@@ -157,7 +160,7 @@ def run_log(tmp_path, text, code=0):
 
 
 def test_result_reads_the_power(tmp_path):
-    assert run_log(tmp_path, "encoder_power_mw    =  4.250000e-01\n") == pytest.approx(0.425e-3)
+    assert run_log(tmp_path, "encoder_power_mw    =  4.250000e-01\n" + SWING) == pytest.approx(0.425e-3)
 
 
 @pytest.mark.parametrize("text, code", [
@@ -172,3 +175,11 @@ def test_result_reads_the_power(tmp_path):
 def test_failed_run_fails(tmp_path, text, code):
     with pytest.raises(ep.EncoderPowerError):
         run_log(tmp_path, text, code)
+
+
+@pytest.mark.parametrize("swing", [SWING.replace("code2_high = 1.2", "code2_high = 0.3"),
+                                   SWING.replace("code0_low = 0.0", "code0_low = 1.1"),
+                                   SWING.replace("code3_low = 0.0\n", "")])
+def test_encoder_whose_code_does_not_swing_fails(tmp_path, swing):
+    with pytest.raises(ep.EncoderPowerError):
+        run_log(tmp_path, "encoder_power_mw = 0.4\n" + swing)
